@@ -1,0 +1,72 @@
+# written by tech/lef.tcl from build/mag/sbl_tap.mag
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO sbl_tap
+  CLASS CORE ;
+  FOREIGN sbl_tap ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE sbl16t ;
+  PIN PC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 4.270 0.460 4.570 ;
+      LAYER met3 ;
+        RECT -0.125 4.250 0.585 4.590 ;
+    END
+  END PC
+  PIN PC_B
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.590 0.460 3.890 ;
+      LAYER met3 ;
+        RECT -0.125 3.570 0.585 3.910 ;
+    END
+  END PC_B
+  PIN VCC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.870 0.460 1.170 ;
+      LAYER met3 ;
+        RECT -0.125 0.850 0.585 1.190 ;
+    END
+  END VCC
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.085 0.315 0.755 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.720 0.650 5.630 ;
+      LAYER li1 ;
+        RECT 0.000 5.355 0.460 5.525 ;
+        RECT 0.145 4.685 0.315 5.355 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 0.460 5.680 ;
+    END
+  END VPWR
+END sbl_tap
+END LIBRARY

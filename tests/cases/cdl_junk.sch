@@ -1,0 +1,2 @@
+schematic of an inverter
+A in, Y out

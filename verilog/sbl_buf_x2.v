@@ -1,0 +1,35 @@
+// sbl_buf_x2: phase-alignment buffer on PC
+// The outputs are captured on the rising edge of PC and held while PC is
+// high; both rails return to the spacer (0) while PC is low. A captured
+// pair that is not a legal dual-rail value (A == A_N) gives x on both rails.
+
+`timescale 1ns / 1ps
+`celldefine
+module sbl_buf_x2 (A, A_N, Y, Y_N, PC, PC_B
+`ifdef USE_POWER_PINS
+    , VCC, VGND, VPWR
+`endif
+);
+    input A, A_N;
+    output Y, Y_N;
+    input PC, PC_B;
+`ifdef USE_POWER_PINS
+    inout VCC, VGND, VPWR;
+`endif
+
+    reg state, state_n;
+
+    always @(posedge PC) begin
+        if (A !== A_N && (A === 1'b0 || A === 1'b1)) begin
+            state <= A;
+            state_n <= A_N;
+        end else begin
+            state <= 1'bx;
+            state_n <= 1'bx;
+        end
+    end
+
+    assign Y = PC ? state : 1'b0;
+    assign Y_N = PC ? state_n : 1'b0;
+endmodule
+`endcelldefine
