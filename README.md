@@ -8,10 +8,10 @@ The manual is in doc/, starting at doc/index.rst. The cells built so far, and ev
 
 On a fresh machine with the tools below, two commands are needed:
 
-    make          # builds every view of every cell, and the block, into build/
+    make          # builds every view of every cell into build/
     make check    # runs the tests and the whole sign-off
 
-`make check` ends with the verdict of `signoff run signoff/sbl.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
+The routed block joins `make` when its flow is built, and until then it is an open item in signoff/pending. `make check` ends with the verdict of `signoff run signoff/sbl.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
 
 ## Tools
 
@@ -22,11 +22,11 @@ On a fresh machine with the tools below, two commands are needed:
 | netgen 1.5 | LVS, called by signoff | the machine image |
 | xschem 3.4 | schematics, symbols and CDL | the machine image |
 | ngspice 45 | benches, studies and characterisation | the machine image |
-| OpenROAD | placement, power grid and routing of the block | the machine image |
+| OpenROAD | reading the LEF views in the tests, and later placing and routing the block | the machine image |
 | KLayout 0.30 | the kit's DRC deck, called by signoff | the machine image |
 | SKY130 kit (sky130A) | device models, Magic and xschem set-up, the sky130_fd_sc_hd technology LEF | `$PDK_ROOT` |
 | tclsh 8.6, tcllib, tcltest | scripts, characteriser and tests | Debian packages tcl and tcllib |
-| GNU make, GNU time | the build and the stage times in CI | Debian packages make and time |
+| GNU make | the build | Debian package make |
 
 Every package named here is used as served, and none is replaced by another. `$PDK_ROOT` must point at the folder that holds sky130A. The flow's own `make lvs` is not used, because it fails on this kit as installed, so LVS goes through Magic and netgen.
 
@@ -36,7 +36,7 @@ Every package named here is used as served, and none is replaced by another. `$P
 |---|---|
 | tech/ | site LEF, template numbers, Magic and xschem start-up files, layout and export scripts |
 | cells/NAME/ | schematic, symbol and hand-drawn layout of each cell |
-| cdl/, lef/, lib/, verilog/ | committed views, rebuilt by `make` and compared by the sign-off |
+| cdl/, lef/, verilog/ | committed views; cdl/ and lef/ are rebuilt by `make` and compared by the sign-off |
 | bench/ | testbenches and studies |
 | block/ | the block's generator and flow |
 | signoff/ | sign-off configuration, specification and the list of open items |
