@@ -22,7 +22,7 @@ Site and boundary
    * - Cell boundary
      - Magic FIXED_BBOX from the origin to the cell's width and the row height
    * - Cell LEF
-     - CLASS CORE, SITE sbl16t, SYMMETRY X Y, SIZE equal to the boundary
+     - SITE sbl16t, SYMMETRY X Y, SIZE equal to the boundary; CLASS CORE WELLTAP for sbl_tap, CORE SPACER for the fill cells and CORE for every other cell
    * - areaid.standardc (81/4)
      - the whole boundary, written by Magic from the MASKHINTS_STDCELL property
    * - Drawing grid

@@ -3,7 +3,7 @@ VERSION 5.7 ;
   DIVIDERCHAR "/" ;
   BUSBITCHARS "[]" ;
 MACRO sbl_fill_x2
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN sbl_fill_x2 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.920 BY 5.440 ;

@@ -3,7 +3,7 @@ VERSION 5.7 ;
   DIVIDERCHAR "/" ;
   BUSBITCHARS "[]" ;
 MACRO sbl_fill_x4
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN sbl_fill_x4 ;
   ORIGIN 0.000 0.000 ;
   SIZE 1.840 BY 5.440 ;

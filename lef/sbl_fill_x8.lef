@@ -3,7 +3,7 @@ VERSION 5.7 ;
   DIVIDERCHAR "/" ;
   BUSBITCHARS "[]" ;
 MACRO sbl_fill_x8
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN sbl_fill_x8 ;
   ORIGIN 0.000 0.000 ;
   SIZE 3.680 BY 5.440 ;

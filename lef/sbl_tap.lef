@@ -3,7 +3,7 @@ VERSION 5.7 ;
   DIVIDERCHAR "/" ;
   BUSBITCHARS "[]" ;
 MACRO sbl_tap
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   FOREIGN sbl_tap ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.460 BY 5.440 ;

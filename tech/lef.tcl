@@ -4,11 +4,16 @@
 source [file join [file dirname [file normalize [info script]]] frame.tcl]
 
 namespace eval lefout {
-    variable required {LEFclass CORE LEFsite sbl16t LEFsymmetry {X Y}}
+    variable required {LEFsite sbl16t LEFsymmetry {X Y}}
+    variable classes {CORE {CORE WELLTAP} {CORE SPACER}}
 }
 
 proc lefout::check_cell {name} {
     variable required
+    variable classes
+    if {[property LEFclass] ni $classes} {
+        error "$name: property LEFclass is \"[property LEFclass]\", not one of [join $classes {, }]"
+    }
     dict for {key value} $required {
         set found [property $key]
         if {$found ne $value} {

@@ -61,8 +61,10 @@ proc main {arguments} {
     foreach name $wanted {
         if {$name eq "sbl_tap"} {
             draw_tap
+            property LEFclass "CORE WELLTAP"
         } else {
             frame::draw $name [dict get $physical_cells $name]
+            property LEFclass "CORE SPACER"
         }
         frame::save_cell $name $outdir
     }

@@ -47,12 +47,12 @@ test lef-0.1 {the physical cells for these tests are drawn} -body {
     set drawn
 } -result 0
 
-test lef-1.1 {a two-site fill gives site, class, symmetry, size and the five pins} -constraints drawn -body {
+test lef-1.1 {a two-site fill gives site, spacer class, symmetry, size and the five pins} -constraints drawn -body {
     lassign [write_lef [file join $work mag sbl_fill_x2.mag]] status output
     set text [slurp [file join $work lef sbl_fill_x2.lef]]
     list $status \
         [string match "# written by tech/lef.tcl from build/tests/lef/mag/sbl_fill_x2.mag\n*" $text] \
-        [regexp -all -line {^\s*(SITE sbl16t|CLASS CORE|SYMMETRY X Y|SIZE 0\.920 BY 5\.440) ;$} $text] \
+        [regexp -all -line {^\s*(SITE sbl16t|CLASS CORE SPACER|SYMMETRY X Y|SIZE 0\.920 BY 5\.440) ;$} $text] \
         [regexp -all -inline -line {^  PIN \S+$} $text] \
         [string match *NOWIREEXTENSIONATPIN* $text]
 } -result {0 1 4 {{  PIN PC} {  PIN PC_B} {  PIN VCC} {  PIN VGND} {  PIN VPWR}} 0}
@@ -64,6 +64,13 @@ test lef-1.2 {the tap's VPWR pin holds its n-well and li1, and no cut layer is w
     list $status [regexp -all -inline -line {LAYER \S+} $vpwr] \
         [regexp -line {LAYER (licon|mcon|via|via2|via3)\s} $text]
 } -result {0 {{LAYER nwell} {LAYER li1} {LAYER met1}} 0}
+
+test lef-1.5 {the tap is a well tap and a logic cell a plain core cell} -constraints drawn -body {
+    write_lef [file join $work mag sbl_tap.mag]
+    write_lef [file join $root cells sbl_buf_x2 sbl_buf_x2.mag]
+    list [regexp -inline -line {^\s*CLASS .*$} [slurp [file join $work lef sbl_tap.lef]]] \
+        [regexp -inline -line {^\s*CLASS .*$} [slurp [file join $work lef sbl_buf_x2.lef]]]
+} -result {{{  CLASS CORE WELLTAP ;}} {{  CLASS CORE ;}}}
 
 test lef-1.3 {OpenROAD reads the LEF after the kit's technology LEF and the site} -constraints drawn -body {
     write_lef [file join $work mag sbl_fill_x2.mag]
@@ -102,6 +109,11 @@ test lef-2.3 {a missing FIXED_BBOX fails} -constraints drawn -body {
 test lef-2.4 {another site fails} -constraints drawn -body {
     lassign [write_lef [variant unithd {"LEFsite sbl16t" "LEFsite unithd"}]] status output
     list $status [string match "*LEFsite is \"unithd\"*" $output]
+} -result {1 1}
+
+test lef-2.9 {a class other than CORE, CORE WELLTAP or CORE SPACER fails} -constraints drawn -body {
+    lassign [write_lef [variant block {"LEFclass CORE SPACER" "LEFclass BLOCK"}]] status output
+    list $status [string match "*LEFclass is \"BLOCK\"*" $output]
 } -result {1 1}
 
 test lef-2.5 {PC and PC_B in the wrong port order fail} -constraints drawn -body {
