@@ -1,0 +1,89 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root block chain.tcl]
+set work [file join $root build tests chain]
+file delete -force $work
+file mkdir $work
+
+proc lef_folder {name macros} {
+    global work
+    set folder [file join $work $name]
+    file mkdir $folder
+    foreach macro $macros {
+        set channel [open [file join $folder $macro.lef] w]
+        puts $channel "MACRO $macro\n  CLASS CORE ;\nEND $macro"
+        close $channel
+    }
+    return $folder
+}
+
+proc generate {args} {
+    global root
+    set status [catch {exec tclsh [file join $root block chain.tcl] {*}$args 2>@1} output]
+    list $status [lindex [split $output "\n"] 0]
+}
+
+test chain-1.1 {the block uses every row cell of the committed LEF views} -body {
+    set output [file join $work sbl_chain.v]
+    lassign [generate -lef [file join $root lef] $output] status message
+    set channel [open $output r]
+    set text [read $channel]
+    close $channel
+    list $status [chain::missing $text [chain::row_cells [file join $root lef]]]
+} -result {0 {}}
+
+test chain-1.2 {buffers alternate between the PC cell and its twin, from in to out} -body {
+    set text [chain::netlist 4 {sbl_buf_x2 sbl_buf_x2_pcb}]
+    lmap {- cell input output} [regexp -all -inline -line {^    (\w+) stage\d \(\.A\(([^)]*)\).*\.Y_N\(([^)]*)\)\);$} $text] {
+        list $cell $input $output
+    }
+} -result {{sbl_buf_x2 in {rail_n[1]}} {sbl_buf_x2_pcb {rail[1]} {rail_n[2]}} {sbl_buf_x2 {rail[2]} {rail_n[3]}} {sbl_buf_x2_pcb {rail[3]} out_n}}
+
+test chain-1.3 {a new row cell in the LEF folder joins the netlist} -body {
+    set folder [lef_folder extra {sbl_buf_x2 sbl_buf_x2_pcb sbl_tap sbl_new_x1}]
+    set text [chain::netlist 2 [chain::row_cells $folder]]
+    list [chain::missing $text [chain::row_cells $folder]] [regexp -line {^    sbl_new_x1 sbl_new_x1_0 \(\);$} $text]
+} -result {{} 1}
+
+test chain-2.1 {a netlist without one row cell is caught, whichever cell it is} -body {
+    set cells {sbl_buf_x2 sbl_buf_x2_pcb sbl_fill_x1 sbl_tap}
+    set text [chain::netlist 2 $cells]
+    list [chain::missing [regsub -line {^    sbl_tap .*$} $text ""] $cells] \
+        [chain::missing [regsub -line {^    sbl_fill_x1 .*$} $text ""] $cells]
+} -result {sbl_tap sbl_fill_x1}
+
+test chain-2.2 {an odd number of gates fails} -body {
+    chain::netlist 3 {sbl_buf_x2 sbl_buf_x2_pcb}
+} -returnCodes error -match glob -result "*even number of gates*"
+
+test chain-2.3 {zero gates and a garbled count fail} -body {
+    list [catch {chain::netlist 0 {sbl_buf_x2 sbl_buf_x2_pcb}}] [catch {chain::netlist 4x {sbl_buf_x2 sbl_buf_x2_pcb}}]
+} -result {1 1}
+
+test chain-2.4 {a library without the twin fails} -body {
+    chain::netlist 2 {sbl_buf_x2 sbl_tap}
+} -returnCodes error -result "sbl_buf_x2_pcb is not a row cell of the library"
+
+test chain-2.5 {a missing LEF folder fails and writes nothing} -body {
+    set output [file join $work none.v]
+    lassign [generate -lef [file join $work absent] $output] status message
+    list $status $message [file exists $output]
+} -result [list 1 "chain.tcl: no LEF in [file join $work absent]" 0]
+
+test chain-2.6 {LEF files with no MACRO fail} -body {
+    set folder [file join $work garbled]
+    file mkdir $folder
+    set channel [open [file join $folder junk.lef] w]
+    puts $channel "not a macro"
+    close $channel
+    lassign [generate -lef $folder [file join $work garbled.v]] status message
+    list $status $message
+} -result [list 1 "chain.tcl: no MACRO in the LEF files of [file join $work garbled]"]
+
+test chain-2.7 {no output file fails} -body {
+    generate -gates 4
+} -result {1 {chain.tcl: usage: tclsh block/chain.tcl ?-gates N? ?-lef DIR? OUTPUT.v}}
+
+cleanupTests
