@@ -15,10 +15,11 @@ CELLS := $(SBL_CELLS) $(TWINS) $(PHYSICAL_CELLS)
 .PHONY: all views layout lef cdl update-views test signoff check clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views block
 
 include tech/schematic.mk
 include tech/layout.mk
+include block/flow.mk
 
 views: layout lef cdl
 
@@ -34,7 +35,7 @@ update-views: lef cdl
 test:
 	tclsh tests/all.tcl
 
-signoff: views
+signoff: views block
 	signoff run signoff/sbl.toml
 
 # each stage's wall time goes to build/stage_times.txt, which .ci/run prints
@@ -46,6 +47,7 @@ endef
 check:
 	@mkdir -p $(BUILD); rm -f $(BUILD)/stage_times.txt
 	$(call timed,views,$(MAKE) --no-print-directory views)
+	$(call timed,block,$(MAKE) --no-print-directory block block-nets)
 	$(call timed,tests,$(MAKE) --no-print-directory test)
 	$(call timed,signoff,signoff run signoff/sbl.toml)
 

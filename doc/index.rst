@@ -10,6 +10,7 @@ splitphase_boostlib is a subthreshold boost logic (SBL) standard-cell library fo
    template
    cells
    block
+   block_flow
    studies/logic_nfet
    design_review
    ci_times

@@ -8,10 +8,10 @@ The manual is in doc/, starting at doc/index.rst. The cells built so far, and ev
 
 On a fresh machine with the tools below, two commands are needed:
 
-    make          # builds every view of every cell into build/
+    make          # builds every view of every cell, and the routed block, into build/
     make check    # runs the tests and the whole sign-off
 
-The routed block joins `make` when its flow is built, and until then it is an open item in signoff/pending. `make check` ends with the verdict of `signoff run signoff/sbl.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
+The routed block is a test chain of buffer twins until the library's min and second-min finder is built. `make check` ends with the verdict of `signoff run signoff/sbl.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
 
 ## Tools
 
@@ -22,7 +22,7 @@ The routed block joins `make` when its flow is built, and until then it is an op
 | netgen 1.5 | LVS, called by signoff | the machine image |
 | xschem 3.4 | schematics, symbols and CDL | the machine image |
 | ngspice 45 | benches, studies and characterisation | the machine image |
-| OpenROAD | reading the LEF views in the tests, and later placing and routing the block | the machine image |
+| OpenROAD | placement, power grid and routing of the block | the machine image |
 | KLayout 0.30 | the kit's DRC deck, called by signoff | the machine image |
 | SKY130 kit (sky130A) | device models, Magic and xschem set-up, the sky130_fd_sc_hd technology LEF | `$PDK_ROOT` |
 | tclsh 8.6, tcllib, tcltest | scripts, characteriser and tests | Debian packages tcl and tcllib |
