@@ -1,7 +1,7 @@
 CI times
 ========
 
-.ci/run prints the wall time of each stage of ``make check``. The table holds the times of one run of .ci/run on a fresh clone of commit c1e4e03, on 2026-12-20, once with all eight cores of the build machine and once under ``taskset -c 0,1``. The budget for the whole run is 60 minutes on two cores.
+.ci/run prints the wall time of each stage of ``make check``. The table holds the times of one run of .ci/run on a fresh clone of commit a133c53, on 2026-12-20, once with all eight cores of the build machine and once under ``taskset -c 0,1``. The budget for the whole run is 60 minutes on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -12,19 +12,23 @@ CI times
      - 2 cores
    * - views
      - physical cells, twin, LEF and CDL of every cell
-     - 10 s
-     - 9 s
+     - 12 s
+     - 11 s
+   * - block
+     - test block netlist, place and route, GDS, extraction and the track-net check
+     - 12 s
+     - 12 s
    * - tests
      - ``tclsh tests/all.tcl``
-     - 19 s
-     - 22 s
+     - 31 s
+     - 30 s
    * - signoff
      - ``signoff run signoff/sbl.toml``, whole
-     - 11 s
-     - 19 s
+     - 18 s
+     - 31 s
    * - Total
      -
-     - 40 s
-     - 51 s
+     - 73 s
+     - 84 s
 
-Commands: ``.ci/run`` and ``taskset -c 0,1 .ci/run``, each in a new clone. The device study (``tclsh bench/study.tcl``, about 330 s on eight cores) is not part of CI, and its tables are kept in doc/studies/logic_nfet.rst.
+Commands: ``.ci/run`` and ``taskset -c 0,1 .ci/run``, each in a new clone. OpenROAD runs on one thread, so the block stage does not depend on the core count. The device study (``tclsh bench/study.tcl``, about 330 s on eight cores) is not part of CI, and its tables are kept in doc/studies/logic_nfet.rst.
