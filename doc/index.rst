@@ -9,6 +9,7 @@ splitphase_boostlib is a subthreshold boost logic (SBL) standard-cell library fo
    operation
    template
    cells
+   liberty_model
    block
    block_flow
    studies/logic_nfet

@@ -1,8 +1,3 @@
-// sbl_buf_x2: phase-alignment buffer on PC
-// The outputs are captured on the rising edge of PC and held while PC is
-// high; both rails return to the spacer (0) while PC is low. A captured
-// pair that is not a legal dual-rail value (A == A_N) gives x on both rails.
-
 `timescale 1ns / 1ps
 `celldefine
 module sbl_buf_x2 (A, A_N, Y, Y_N, PC, PC_B
@@ -12,22 +7,27 @@ module sbl_buf_x2 (A, A_N, Y, Y_N, PC, PC_B
 );
     input A, A_N;
     output Y, Y_N;
-    input PC, PC_B;
+    inout PC, PC_B;
 `ifdef USE_POWER_PINS
     inout VCC, VGND, VPWR;
 `endif
 
+    reg value, value_n;
     reg state, state_n;
 
-    always @(posedge PC) begin
-        if (A !== A_N && (A === 1'b0 || A === 1'b1)) begin
-            state <= A;
-            state_n <= A_N;
-        end else begin
-            state <= 1'bx;
-            state_n <= 1'bx;
+    // a spacer while PC is low keeps the last value, which the rails hold as charge
+    always @(A or A_N or PC)
+        if (PC === 1'b0) begin
+            if (A === 1'b1 && A_N === 1'b0)
+                {value, value_n} = 2'b10;
+            else if (A === 1'b0 && A_N === 1'b1)
+                {value, value_n} = 2'b01;
+            else if (A !== 1'b0 || A_N !== 1'b0)
+                {value, value_n} = 2'bxx;
         end
-    end
+
+    always @(posedge PC)
+        {state, state_n} <= {value, value_n};
 
     assign Y = PC ? state : 1'b0;
     assign Y_N = PC ? state_n : 1'b0;

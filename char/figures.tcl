@@ -1,0 +1,91 @@
+# figures printed by a deck, refused when missing, garbled, failed or out of range
+
+namespace eval char::figures {
+    # kind: low, high, whether each end is allowed, unit. A delay past one
+    # period of the 500 MHz power-clock, or a leakage past 1 uW, is not a
+    # figure of that kind: a gate with its clock high and data held draws
+    # about 100 uW. Swing is the measured output's share of the peak, and
+    # drift how far it still moves in the last 0.5 ns of a hold.
+    variable ranges {
+        delay       {0 2e-9 open open s}
+        slew        {0 4e-9 open open s}
+        capacitance {0 100e-15 open open F}
+        leakage     {0 1e-6 closed open W}
+        energy      {{} {} open open J}
+        swing       {0.25 1.05 closed closed {of the peak}}
+        drift       {-5e-3 5e-3 open open V}
+    }
+    variable most_errors 10
+}
+
+proc char::figures::range_text {kind} {
+    variable ranges
+    lassign [dict get $ranges $kind] low high low_end high_end unit
+    if {$low eq ""} {
+        return "finite"
+    }
+    set from [expr {$low_end eq "closed" ? "at least $low" : "above $low"}]
+    set to [expr {$high_end eq "closed" ? "at most $high" : "below $high"}]
+    return "$from and $to $unit"
+}
+
+proc char::figures::inside {kind value} {
+    variable ranges
+    if {![dict exists $ranges $kind]} {
+        error "no range for figures of kind $kind"
+    }
+    lassign [dict get $ranges $kind] low high low_end high_end
+    if {$low eq ""} {
+        return 1
+    }
+    set above [expr {$low_end eq "closed" ? $value >= $low : $value > $low}]
+    set below [expr {$high_end eq "closed" ? $value <= $high : $value < $high}]
+    return [expr {$above && $below}]
+}
+
+# lines where ngspice says it gave up on a measure or an analysis
+proc char::figures::complaints {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found [list]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*meas\S*\s+\S+\s+(\S+)\s.*failed} $line -> measure]} {
+            lappend found "measure $measure failed"
+        } elseif {[regexp -nocase {failed|aborted|timestep too small|singular matrix|no convergence|^\s*error|fatal} $line]} {
+            lappend found "ngspice: [string trim $line]"
+        }
+    }
+    return $found
+}
+
+# expected is a list of figure and kind; the result maps figure to value
+proc char::figures::parse {deck path expected} {
+    variable most_errors
+    set values [measure::read_printed $path]
+    set errors [lmap complaint [complaints $path] {expr {"$deck: $complaint"}}]
+    if {![dict exists $values char_end]} {
+        lappend errors "$deck: ngspice stopped before the end of the deck"
+    }
+    set figures [dict create]
+    foreach {figure kind} $expected {
+        if {[catch {measure::pick $values $deck [list $figure]} picked]} {
+            lappend errors $picked
+            continue
+        }
+        set value [dict get $picked $figure]
+        if {![inside $kind $value]} {
+            lappend errors "$deck: $figure = [dict get $values $figure] is out of range ([range_text $kind])"
+            continue
+        }
+        dict set figures $figure $value
+    }
+    if {[llength $errors] > 0} {
+        set shown [lrange $errors 0 [expr {$most_errors - 1}]]
+        if {[llength $errors] > $most_errors} {
+            lappend shown "$deck: [expr {[llength $errors] - $most_errors}] more"
+        }
+        error [join $shown \n]
+    }
+    return $figures
+}

@@ -1,0 +1,386 @@
+Liberty model of an SBL gate
+============================
+
+Every SBL cell is described in Liberty as a flip-flop that captures on the rising edge of the cell's phase and is cleared while the phase is low. Clear and preset are both active on the low phase and both state variables then read low, so both output rails are 0 (the spacer) while the phase is low and carry the captured value while it is high. signoff drives the cell with the configuration's own input sequence, in which the inputs return to the spacer as the phase rises and the next value arrives as the phase falls, as they do in a power-clock cascade.
+
+The model was settled on sbl_buf_x2 and its twin sbl_buf_x2_pcb, first on the schematic netlists and then on the netlists from ``signoff extract``, at tt and ss (design review, R1). A latch that is transparent while the phase is high was tried first and was dropped, because it does not describe the cascade. Both candidates and their results are listed under Candidates. Every run named on this page was made on 2026-12-20.
+
+Model
+-----
+
+The base cell taps PC and the twin taps PC_B. In the twin every PC below reads PC_B and the reverse.
+
+.. list-table:: Storage group
+   :header-rows: 1
+
+   * - Attribute
+     - Value
+   * - group
+     - ``ff (IQ, IQN)``
+   * - clocked_on
+     - ``"PC"``
+   * - next_state
+     - ``"A"``
+   * - clear
+     - ``"!PC"``
+   * - preset
+     - ``"!PC"``
+   * - clear_preset_var1, clear_preset_var2
+     - ``L``, ``L``
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Attributes
+   * - A, A_N
+     - input
+     - capacitance, rise_capacitance and fall_capacitance, setup_rising and hold_falling arcs to PC
+   * - PC
+     - inout
+     - ``clock : true``, capacitance, rise_capacitance and fall_capacitance
+   * - PC_B
+     - inout
+     - capacitance only, no function and no arc (the pass-through track)
+   * - Y
+     - output
+     - ``function : "IQ"``, max_capacitance, rising_edge and clear arcs from PC
+   * - Y_N
+     - output
+     - ``function : "IQN"``, max_capacitance, rising_edge and clear arcs from PC
+   * - VPWR, VCC, VGND
+     - pg_pin
+     - primary_power (voltage_name VPWR), primary_power (VCC), primary_ground (VGND)
+
+Every signal pin carries ``related_power_pin : VPWR`` and ``related_ground_pin : VGND``. signoff takes the swing of an input and the rails of an output from the related power pin. Without it, signoff takes the first supply named VDD, VCC or VPWR among the cell's ports, which is VCC at 0.5 V, and then drives A only to 0.5 V.
+
+PC and PC_B are inout because the LEF declares the tracks ``DIRECTION INOUT`` with ``USE POWER``, and signoff's liberty check compares the directions of Liberty, Verilog and LEF. signoff still drives them as inputs, since neither has a function.
+
+.. list-table:: Arcs
+   :header-rows: 1
+
+   * - Pin
+     - Related pin
+     - timing_type
+     - timing_sense
+     - Tables
+   * - Y, Y_N
+     - PC
+     - rising_edge
+     -
+     - cell_rise, rise_transition
+   * - Y, Y_N
+     - PC
+     - clear
+     - positive_unate
+     - cell_fall, fall_transition
+   * - A, A_N
+     - PC
+     - setup_rising
+     -
+     - rise_constraint, fall_constraint
+   * - A, A_N
+     - PC
+     - hold_falling
+     -
+     - rise_constraint, fall_constraint
+
+The rising_edge arc is the capture, the clear arc is the return of both rails to the spacer as PC falls, the setup_rising arc is the cascade's own setup, and the hold_falling arc keeps the next value out while the phase is still high (see Cascade). A constraint's rise_constraint is for the pin's own rail leaving the spacer and its fall_constraint for the other rail leaving it, since a dual-rail input takes the value 0 when A_N rises while A stays low.
+
+Sign-off configuration
+----------------------
+
+The cell's entry in signoff/sbl.toml sets the following keys, beside ``bias = {VCC = "vcc"}`` of [library].
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Reason
+   * - legal
+     - ``"A ^ A_N"``
+     - the two rails of a value switch together, and both high never occurs
+   * - levels
+     - ``{Y = ["vcc + 0.1", "0.9 * vdd"], Y_N = ["vcc + 0.1", "0.9 * vdd"]}``
+     - while the phase is low a rail rests at VCC (0.500 V in every run here), so the highest 0 lies 0.1 V above it, and the lowest 1 is the swing limit of the specification
+   * - vectors
+     - the 15 vectors below
+     - the inputs move as in a cascade
+   * - corner lib
+     - ``lib/sbl_tt.lib``, ``lib/sbl_ss.lib``
+     - added to the corners of signoff/sbl.limits.toml from signoff/sbl.toml
+
+``legal``, ``levels`` and ``vectors`` are set in each SBL cell's [[cell]] entry and not in [library], because signoff fails a ``levels`` key that names a pin which a cell of that entry lacks, and the physical cells have no Y.
+
+These keys must land together with the Liberty files. Without a Liberty group signoff reads the pin directions from the Verilog model, takes the inout PC and PC_B as outputs and refuses a vector that sets them (``vectors holds 'PC=1'; write PIN=0 or PIN=1, of A A_N``, scratch_model_ext_ff_nolib). Until then signoff/sbl.toml as it stands fails the buffers' logic items with "the model never gave Y two known levels", under the pending row sbl:logic:sbl_buf_x2* (scratch_model_current, a copy of signoff/sbl.toml).
+
+.. list-table:: Input sequence of sbl_buf_x2 (in the twin PC and PC_B are exchanged)
+   :header-rows: 1
+
+   * - Vector
+     - Pins set
+     - What the cell does
+   * - 1
+     - A=1
+     - start with PC low and the true rail valid, Y at VCC and Y_N at 0
+   * - 2
+     - PC=1 A=0
+     - PC rises as A returns to the spacer, so 1 is captured and Y rises to the peak
+   * - 3
+     - PC=0 A_N=1
+     - PC falls as the false rail arrives, Y falls to 0 and Y_N to VCC
+   * - 4
+     - PC=1 A_N=0
+     - captures 0, Y_N rises
+   * - 5
+     - PC=0 A=1
+     - Y_N falls to 0 and Y to VCC
+   * - 6
+     - PC=1 A=0
+     - captures 1
+   * - 7
+     - PC=0 A=1
+     - Y falls to VCC, since the next value is 1 again
+   * - 8
+     - PC=1 A=0
+     - captures 1
+   * - 9
+     - PC=0 A_N=1
+     - Y falls to 0
+   * - 10
+     - PC=1 A_N=0
+     - captures 0
+   * - 11
+     - PC=0 A_N=1
+     - Y_N falls to VCC
+   * - 12
+     - PC=1 A_N=0
+     - captures 0
+   * - 13
+     - PC=0 A=1
+     - Y_N falls to 0
+   * - 14
+     - PC_B=1
+     - the pass-through track rises alone
+   * - 15
+     - PC_B=0
+     - the pass-through track falls
+
+In the configuration each vector is a string such as ``"PC=1 A=0"``. signoff starts every input at 0, holds each vector for one step, and judges the outputs 0.9 step after each vector. Liberty's function is judged only in the six steps where PC is high and a value has been captured, because Liberty states no level while clear and preset are both active. The Verilog model is judged in the 14 steps from vector 2 on.
+
+Cascade
+-------
+
+Gates on PC feed gates on PC_B and the reverse. The inputs of a gate on PC come from gates on PC_B, so they are valid while PC is low and return to the spacer as PC rises. The model describes this as follows.
+
+* The value of A when PC rises is stored, and Y and Y_N show it while PC is high. This is next_state and the rising_edge arcs.
+* Both rails return to 0 as PC falls. This is the clear arcs. The table gives the slower of the two ways a rail falls, to 0 when the next value is the other one and to VCC when it is the same one.
+* A rail must leave the spacer at least the setup time before PC crosses 50%. The setup is measured with the rail returning to the spacer exactly at that crossing, as the driving gate's clear arc does in a cascade.
+* The next value from the driving gate must not arrive before PC has fallen, because a gate whose phase is high follows a valid input (it is transparent). This is the hold_falling arc. With PC and PC_B as clocks 180 degrees apart, OpenSTA checks it against the falling edge of the capturing gate's phase, which coincides with the launching edge.
+
+OpenSTA was run on a three-stage chain (sbl_buf_x2, sbl_buf_x2_pcb, sbl_buf_x2) with the trial library of the extracted cells at tt, PC and PC_B defined as 2 ns clocks with waveforms {0 1} and {1 2}, and ``set_clock_transition 0.4``. It read the library with no warning. The path from the first stage to the second has a setup check at the rising edge of PC_B half a cycle after the launch and a hold check at the falling edge of PC_B that coincides with the launch, and the same holds from the second stage to the third (``sta -no_splash -exit chain.tcl`` in build/scratch_model/sta). Without ``set_clock_transition`` OpenSTA takes the ideal clock edges as steps and reads the tables below their first index, so the block's constraints must set the PC slew.
+
+The Verilog models (verilog/sbl_buf_x2.v and verilog/sbl_buf_x2_pcb.v) keep the last valid pair seen while the phase is low, copy it into the outputs on the rising edge, and drive both rails to 0 while the phase is low. A pair that is high on both rails gives x. A return to the spacer while the phase is low keeps the last value, as the rails keep it as charge. Because the model evaluates while the phase is low, a driving gate whose outputs fall to the spacer in the same time step as the phase rises is still captured. In an Icarus Verilog testbench of three stages (build/scratch_model/cascade/cascade_tb.v) a 16-bit pattern came out of the third stage with no error, three half cycles after it went in, with both rails at 0 in every low phase. The previous model, which sampled A on the edge, got all 16 bits wrong in the same testbench, since the spacer arrived in the same time step. PC and PC_B are inout, so a testbench drives them through wires.
+
+What the model leaves out
+-------------------------
+
+* A valid input that changes while the phase is high. Under held full-swing inputs the gate follows its inputs while its phase is high, with its high rail at 0.82 of the peak at tt and 0.94 at ss and a standing PC current of 62 uA at tt and 16 uA at ss (schematic, ``ngspice -b explore_tt.cir`` and ``explore_ss.cir`` in build/scratch_model/sim). A cascade never does this, and hold_falling keeps the next value out until the phase has fallen, but the ff does not show it.
+* The rail that a falling phase leaves behind when the inputs are still at the spacer. It stays at 0.84 V at tt and 1.04 V at ss (the same runs), above the highest 0. The sequence brings the next value in as the phase falls, as a cascade does, so signoff never judges that state.
+* The shape of the phase. signoff and the characteriser drive PC with a straight ramp, while the cascade's PC is a sine, whose 20 to 80% slew at 500 MHz is 0.41 ns.
+* Energy. The library has no internal_power. The energy supplied and returned per cycle comes from the cascade and energy benches.
+* max_capacitance, which comes from the cascade bench at each corner and which signoff does not simulate.
+* Constraints in signoff. With ``vectors`` signoff simulates no setup or hold, and notes this. They are the characteriser's own measurement (see What the characteriser measures), and the cascade bench shows whether a cascade meets them.
+
+Candidates
+----------
+
+Both candidates were run with the same bias and legal pairs, each with a Verilog model of its own function, through ``signoff run CONFIG --only logic,liberty,arcs -j 3 -v`` on scratch configurations under build/scratch_model/. The schematic configurations are of kind models with ``schematic = "cdl/{cell}.cdl"``, and the extracted ones are copies of signoff/sbl.toml (kind cells) with the trial libraries added to the corners. The scratch Verilog models carry a specify block written from the trial tt tables, so that the liberty check's specify item could be judged. The committed models have none yet. The trial libraries hold both buffers at one corner each, with figures from ngspice runs of throwaway scripts under build/scratch_model/ that build their trials the way signoff builds its own.
+
+.. list-table:: Results
+   :header-rows: 1
+
+   * - Candidate and netlist
+     - logic
+     - liberty
+     - arcs
+   * - latch, schematic (scratch_model_sch_latch)
+     - 16 of 16 passed
+     - 22 of 22 passed
+     - 152 of 152 passed, with no PC arc, no PC capacitance and no setup or hold simulated
+   * - latch, extracted (scratch_model_ext_latch)
+     - 17 of 17 passed
+     - 30 of 30 passed
+     - 88 of 88 passed, with no PC arc, no PC capacitance and no setup or hold simulated
+   * - ff with vectors, schematic (scratch_model_sch_ff)
+     - 16 of 16 passed
+     - 22 of 22 passed
+     - 94 of 94 passed, constraints not simulated
+   * - ff with vectors, extracted (scratch_model_ext_ff)
+     - 17 of 17 passed
+     - 30 of 30 passed
+     - 62 of 62 passed, constraints not simulated
+
+Latch
+~~~~~
+
+The latch is transparent while PC is high (``enable : "PC"``, ``data_in : "A"``) and cleared while it is low in the same way as the ff. Its arcs are A to Y and A_N to Y (positive_unate and negative_unate, and the reverse to Y_N), PC to Y rising_edge, PC to Y clear, and setup_falling and hold_falling to PC. Under its function signoff tours every legal input vector and holds the inputs at full swing, so the high rail reaches only 0.82 of the peak at tt, and ``levels`` had to put the lowest 1 at 0.75 of vdd instead of the swing limit. The leakage states are states with PC high and the inputs held, in which the cell draws 80 uW at tt from PC through the logic stage, and signoff agreed with that figure.
+
+signoff accepted it on both netlists, yet it does not describe the cascade, for three reasons.
+
+* In a cascade the inputs are at the spacer while PC is high, where the latch's function gives Y = A = 0 while the gate holds the captured value.
+* Its setup and hold are to the falling edge of PC, after which the cell is cleared, while the cascade captures on the rising edge. STA would take data that arrives after PC rises as borrowed time, which the gate does not deliver.
+* Liberty states no output level while PC is low, so no change of its function starts from a low phase. signoff therefore never simulated its PC arcs, its PC capacitance or any of its constraints, and the delay that a cascade needs went unchecked.
+
+It was dropped for these reasons.
+
+ff with an own sequence
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is the model above. On the schematic the first run (scratch_model_sch_ff) failed four arcs items (``slew/PC-Y/rise/between`` and ``slew/PC-Y/fall/between`` of each cell at tt, 5.1 to 5.5% off against 5% allowed, "the index needs more points") with four PC slews and three loads. With six slews and five loads every item passed. On the extracted cells every item passed at the first run. signoff notes that the constraints were not simulated, since the sequence is given. The results in the table are those of the last runs, with the setup and hold measured at the slews given under What the characteriser measures. With the committed Verilog models, which have no specify block yet, the liberty check fails only its specify items ("(PC => Y) has no delay in Verilog", scratch_model_ext_ff_committed), while logic and arcs pass. This model is kept for every SBL cell.
+
+No 'tool:' row is needed, since nothing fails. The one thing signoff leaves out for this model is the setup and hold, which the characteriser measures by its own definition and the cascade bench covers in operation.
+
+What the characteriser measures
+-------------------------------
+
+The figures below are needed for each SBL cell at tt and ss, on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice). The figures quoted for the extracted buffer come from ``python3 build/scratch_model/measure.py CELL build/extracted/CELL.spice CORNER c2_ext`` and, for setup and hold, ``python3 build/scratch_model/constraints_only.py`` with the same arguments. signoff simulates that netlist again with the kit's models from libs.tech/combined (sections tt and ss), VPWR at vdd, VCC at 0.5 V and VGND at 0, and compares delays and slews within 5% or 2 ps, and capacitance and leakage within a factor of 1.35. Each figure must be measured as described here to agree.
+
+Library header
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - tt
+     - ss
+   * - delay_model
+     - table_lookup
+     - table_lookup
+   * - time_unit, voltage_unit, current_unit
+     - 1ns, 1V, 1uA
+     - 1ns, 1V, 1uA
+   * - pulling_resistance_unit, leakage_power_unit
+     - 1kohm, 1pW
+     - 1kohm, 1pW
+   * - capacitive_load_unit
+     - (1, pf)
+     - (1, pf)
+   * - input_threshold_pct_rise and _fall, output_threshold_pct_rise and _fall
+     - 50
+     - 50
+   * - slew_lower_threshold_pct_rise and _fall
+     - 20
+     - 20
+   * - slew_upper_threshold_pct_rise and _fall
+     - 80
+     - 80
+   * - slew_derate_from_library
+     - 1
+     - 1
+   * - nom_process, nom_voltage, nom_temperature
+     - 1, 1.8, 27
+     - 1, 1.62, -40
+   * - operating_conditions, also default_operating_conditions
+     - tt_1p8v_27c (process 1, voltage 1.8, temperature 27)
+     - ss_1p62v_m40c (process 1, voltage 1.62, temperature -40)
+   * - voltage_map
+     - VPWR 1.8, VCC 0.5, VGND 0
+     - VPWR 1.62, VCC 0.5, VGND 0
+   * - default_cell_leakage_power, default_fanout_load, default_inout_pin_cap, default_input_pin_cap, default_output_pin_cap, default_leakage_power_density
+     - 0, 1, 0, 0, 0, 0
+     - 0, 1, 0, 0, 0, 0
+   * - lu_table_template (phase_by_load)
+     - variable_1 input_net_transition with index_1 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, and variable_2 total_output_net_capacitance with index_2 0.002, 0.005, 0.01, 0.02, 0.035
+     - the same
+
+Every cell states each of its own figures, so no default is ever used, and a cell that lacks a figure must fail the characteriser. signoff's liberty check requires nom_voltage and nom_temperature (and the default operating conditions) to equal the corner's vdd and temp, and VCC's voltage_map to equal the biased 0.5 V.
+
+Cell and pin attributes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell carries its area from the LEF (12.512 um2 for sbl_buf_x2, within 1% for signoff), the pg_pins, the ff group and the pins of Model, cell_leakage_power and three leakage_power groups. Y and Y_N carry max_capacitance from the cascade bench at that corner.
+
+Stimulus common to every figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Every input is an ideal source between 0 V and vdd, moved by straight ramps. An edge of slew s (20 to 80%) lasts s / 0.6 and crosses 50% at its stated time.
+* Each output has a grounded capacitor, and both outputs carry the same load.
+* Options ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, with abstol a thousandth of 2 fF times vdd over the step at 2 fF (1.8e-9 A at tt), and no initial conditions. The run starts from the DC operating point of vector 1.
+* A step lasts max(2 ns, 4 cell delays + 5 transitions of the slowest arc at that load and the least slew), which at the largest loads is up to 3.8 ns at tt and 16 ns at ss on the extracted buffer. signoff holds each vector for a step, and ends each run one step after its last edge has ended.
+* To reach an arc, the vectors before it are walked one step each with 50 ps edges, and the arc's vector is applied with every pin it changes moving together at the table's slew. In a cascade the input rail falls as PC rises, so the arcs are taken this way and not with the inputs held.
+
+Delay and transition tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Arc
+     - Vectors (first occurrence)
+     - Figure
+   * - cell_rise, rise_transition of Y
+     - PC rising_edge
+     - 2 (PC rises, A falls)
+     - one way
+   * - cell_fall, fall_transition of Y
+     - PC clear
+     - 3 (PC falls and A_N rises, Y to 0) and 7 (PC falls and A rises, Y to VCC)
+     - the slower way
+   * - cell_rise, rise_transition of Y_N
+     - PC rising_edge
+     - 4 (PC rises, A_N falls)
+     - one way
+   * - cell_fall, fall_transition of Y_N
+     - PC clear
+     - 5 (PC falls and A rises, Y_N to 0) and 11 (PC falls and A_N rises, Y_N to VCC)
+     - the slower way
+
+The delay is taken from PC's 50% crossing to the output's crossing of 50% of VPWR, and the table holds the larger of the two ways. The transition is taken between 20% and 80% of the output's own swing, from its value before the edge to its value one step after, and the table holds the larger of the two ways.
+
+signoff measures each delay both at 50% of VPWR and at 50% of the output's own swing, and each slew at 20 and 80% of VPWR (where the output crosses both) and of its own swing, by the first and last crossings. A delay passes when it lies between the least value of the slowest way and the greatest value of any way, widened by 5% or 2 ps, and a slew passes when it lies between the least and greatest values. The figures above lie inside both ranges by construction. A rising rail starts at VCC, above 20% of VPWR, so only its own-swing slew exists, and a rail falling to VCC never reaches 20% of VPWR.
+
+signoff checks one grid point short of the longest slew and off the diagonal, and, where a table bends sharply, the three points about the sharpest bend. The grid above also holds within 5% at the midpoints between points on the schematic, where kind models checks them. With three loads and four slews it did not.
+
+Capacitance
+~~~~~~~~~~~
+
+signoff applies each vector that moves the pin, taking the pin's first move to each level (vectors 2 and 5 for A, 4 and 3 for A_N, 2 and 3 for PC, 14 and 15 for PC_B), at 50 ps slew and with 2 fF (the first load index) on both outputs. The charge is the pin source's current less its final current, integrated from the start of the saved run to its end, and the capacitance is the charge over vdd. Each stated capacitance, rise_capacitance and fall_capacitance must lie within a factor of 1.35 of the range of all those values. The characteriser states rise_capacitance and fall_capacitance as measured at the rising and falling vector, and capacitance as their geometric mean.
+
+On the extracted buffer at tt signoff measured 1.68 to 1.78 fF on the rails, 3.58 to 6.47 fF on PC (the larger as PC rises and charges a rail) and 0.79 fF on the pass-through PC_B. In the schematic PC_B has no device and takes 0.
+
+Leakage
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - when
+     - State reached by walking to
+   * - ``!PC & A & !A_N``
+     - vector 13
+   * - ``!PC & !A & A_N``
+     - vector 3
+   * - ``PC & !A & !A_N``
+     - vector 2 (the captured rail at the peak)
+
+The state is reached by walking the sequence with the steps of a 2 fF load and 50 ps edges. The node voltages at the end of the walk are the node sets of a DC operating point, with the inputs held at the state's levels. The figure is the power of every source, supplies and inputs together (the sum of minus V times I), at gmin 1e-15 (``option gmin=1e-15``), as in every leakage deck of the project. signoff accepts it within a factor of 1.35 at its own gmin or at 1e-15. cell_leakage_power is the mean of the three and must lie within 1.35 of their range. On the extracted buffer the states give 3.61, 3.61 and 2.86 pW at tt and 0.010, 0.010 and 0.48 pW at ss.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+signoff does not simulate these, so their definitions are the project's. Each is one value (a scalar table), measured with PC at 0.4 ns slew, each data rail at 0.2 ns slew and 2 fF on both outputs.
+
+* setup_rising. Start from the other value (vector 1 with the other rail set), raise PC one step later while that rail returns to the spacer, and lower PC a step after that with the inputs still at the spacer, so that the captured rail is left floating. The rail under test then rises t before PC's next 50% rising crossing and returns to the spacer at that crossing. The cell captures when, 0.9 step after the crossing, the rail that should be high is at least 0.9 of vdd and the other at most VCC + 0.1 V. The setup is the least t that captures, searched from 0 to 1 ns on a 0.1 ns grid and refined three times in eight steps.
+* hold_falling. Capture the other value and leave the inputs at the spacer while PC is high. Lower PC, and raise the rail under test t after PC's 50% falling crossing. The cell holds when the rail that must stay low never exceeds VCC + 0.1 V. The hold is the least t that holds, searched from -0.5 to 0.5 ns in the same way. It is negative, because a value that arrives shortly before the phase starts to fall is too late to turn the boost pair over.
+
+On the extracted buffer the setup is 185 ps at tt and 246 ps at ss, and the hold is -367 ps at tt and -487 ps at ss. The setup depends strongly on the slews, so a two-by-two table would be the first refinement.
+
+Trial file
+~~~~~~~~~~
+
+tests/cases/liberty_model_sbl_buf_x2_tt.lib is a trial library of sbl_buf_x2 alone at tt, in the model above, for the characteriser's tests to parse. Its figures come from the runs named in its first lines and it holds no max_capacitance. It is no part of the library.
