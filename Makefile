@@ -20,17 +20,19 @@ all: views block
 include tech/schematic.mk
 include tech/layout.mk
 include block/flow.mk
+include char/char.mk
 
-views: layout lef cdl
+views: layout lef cdl liberty
 
 layout: $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag)
 lef: $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef)
 cdl: $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl)
 
 # copy freshly built views over the committed ones
-update-views: lef cdl
+update-views: lef cdl liberty
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 	cp $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl) cdl/
+	cp $(CHAR_LIBS) lib/
 
 test:
 	tclsh tests/all.tcl
@@ -46,7 +48,8 @@ endef
 
 check:
 	@mkdir -p $(BUILD); rm -f $(BUILD)/stage_times.txt
-	$(call timed,views,$(MAKE) --no-print-directory views)
+	$(call timed,layout,$(MAKE) --no-print-directory layout lef cdl)
+	$(call timed,liberty,$(MAKE) --no-print-directory liberty)
 	$(call timed,block,$(MAKE) --no-print-directory block block-nets)
 	$(call timed,tests,$(MAKE) --no-print-directory test)
 	$(call timed,signoff,signoff run signoff/sbl.toml)

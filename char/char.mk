@@ -1,5 +1,5 @@
-# Liberty of the SBL cells at tt and ss; included by the top Makefile, which
-# sets SBL_CELLS and TWINS
+# Liberty of the SBL cells at tt and ss, and the specify blocks of their
+# Verilog models; included by the top Makefile, which sets SBL_CELLS and TWINS
 
 CHAR_CELLS ?= $(SBL_CELLS) $(TWINS)
 CHAR_CORNERS := tt ss
@@ -11,12 +11,13 @@ CHAR_SOURCES := $(filter-out char/specify.tcl,$(wildcard char/*.tcl)) bench/meas
 # empty means one run a core
 CHAR_JOBS ?=
 
-.PHONY: liberty update-lib
+.PHONY: liberty update-lib update-specify
 
 liberty: $(CHAR_LIBS)
 
-# signoff extract empties its --out folder, so each cell has its own
-build/extracted/%.spice: build/mag/%.mag
+# signoff extract writes build/extracted/CELL.spice and empties its --out
+# folder, so each cell has its own
+build/extracted/%.spice: build/mag/%.mag cdl/%.cdl
 	signoff extract signoff/sbl.toml $* --out build/char/extract/$* -j 1
 
 # both corners in one run, so that their decks share the cores longest first
@@ -27,3 +28,7 @@ $(CHAR_LIBS) &: $(CHAR_NETLISTS) $(CHAR_SOURCES)
 update-lib: $(CHAR_LIBS)
 	mkdir -p lib
 	cp $(CHAR_LIBS) lib/
+
+# the specify blocks are written from the committed tt Liberty
+update-specify: lib/sbl_tt.lib char/specify.tcl char/liberty.tcl
+	tclsh char/specify.tcl -lib lib/sbl_tt.lib $(CHAR_CELLS)

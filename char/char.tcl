@@ -20,6 +20,25 @@ namespace eval char {
         extracted build/extracted \
         lef lef \
         limits signoff/sbl.limits.toml]
+
+    # a step has settled when the next estimate is within this share of it
+    variable step_tolerance 0.005
+    variable step_rounds 8
+
+    # setup and hold windows (ns), points of the first search, and the
+    # refinements, each with this many points from a failing t to a passing
+    # one, both ends included
+    variable windows {setup {0.0 1.0} hold {-0.5 0.5}}
+    variable first_points 11
+    variable refinements 3
+    variable refine_points 8
+
+    # what the decks found: setups, steps (s), constraints (ns) and figures
+    # by corner and cell
+    variable setups [dict create]
+    variable steps [dict create]
+    variable constraints [dict create]
+    variable found [dict create]
 }
 
 proc char::usage {} {
@@ -107,58 +126,191 @@ proc char::write_deck {folder text} {
         [file join $folder .spiceinit]
 }
 
-# every deck of every corner and cell, written to its folder
-proc char::plan {} {
+# a deck of a corner and cell written to its folder; then is called with
+# the deck's figures once it has run
+proc char::make {corner cell group deck then} {
     variable options
-    set corners [corners [path [dict get $options limits]]]
-    set decks [list]
-    foreach corner_name [dict get $options corners] {
-        if {![dict exists $corners $corner_name]} {
-            error "no corner $corner_name in [dict get $options limits]"
+    set folder [path [file join [dict get $options work] $corner $cell $group]]
+    write_deck $folder [dict get $deck text]
+    return [dict create name $corner/$cell/$group folder $folder cost [dict get $deck cost] \
+        figures [dict get $deck figures] corner $corner cell $cell group $group \
+        then [list char::parsed $then]]
+}
+
+proc char::parsed {then deck} {
+    set figures [figures::parse [dict get $deck name] [file join [dict get $deck folder] out.txt] \
+        [dict get $deck figures]]
+    return [{*}$then $figures]
+}
+
+proc char::keep {corner cell figures} {
+    variable found
+    dict for {name value} $figures {
+        dict set found $corner $cell $name $value
+    }
+}
+
+proc char::setup_of {corner cell} {
+    variable setups
+    return [dict get $setups $corner $cell]
+}
+
+proc char::abstol {corner cell} {
+    variable steps
+    return [decks::abstol [setup_of $corner $cell] [dict get $steps $corner $cell 0]]
+}
+
+# steps: the arcs at the first slew, again at each new estimate until it
+# settles; then the rest of that load's grid, and after the first load,
+# everything that uses its step
+
+proc char::step_deck {corner cell load step round} {
+    set setup [setup_of $corner $cell]
+    set abstol [expr {$load == 0 ? [decks::abstol $setup $step] : [abstol $corner $cell]}]
+    set deck [decks::arcs_deck $setup [dict get $setup cell outputs] {0} $load $step $abstol]
+    return [make $corner $cell step_l${load}_r$round $deck \
+        [list char::step_done $corner $cell $load $step $round]]
+}
+
+proc char::step_done {corner cell load step round figures} {
+    variable steps
+    variable step_tolerance
+    variable step_rounds
+    set setup [setup_of $corner $cell]
+    set next [expr {[reduce::step [dict get $setup cell] $load $figures] * 1e-9}]
+    if {abs($next - $step) > $step_tolerance * $step} {
+        if {$round >= $step_rounds} {
+            error "the step at load $load has not settled after $round rounds ([format %.4g $step] s, then [format %.4g $next] s)"
         }
-        set corner [dict get $corners $corner_name]
-        foreach name [dict get $options cells] {
-            set cell [cells::describe $name]
-            set netlist [path [file join [dict get $options extracted] $name.spice]]
-            set ports [cells::ports $netlist $name]
-            set setup [decks::setup $corner $name $cell $netlist $ports]
-            foreach group {pins clock} {
-                set deck [decks::${group}_deck $setup]
-                set folder [path [file join [dict get $options work] $corner_name $name $group]]
-                write_deck $folder [dict get $deck text]
-                lappend decks [dict create name $corner_name/$name/$group folder $folder \
-                    cost [dict get $deck cost] figures [dict get $deck figures] \
-                    corner $corner_name cell $name group $group]
+        return [list [step_deck $corner $cell $load $next [expr {$round + 1}]]]
+    }
+    keep $corner $cell $figures
+    dict set steps $corner $cell $load $step
+    set decks [table_decks $corner $cell $load]
+    if {$load == 0} {
+        for {set other 1} {$other < [llength [dict get $setup loads]]} {incr other} {
+            lappend decks [step_deck $corner $cell $other [expr {$decks::least_step * 1e-9}] 1]
+        }
+        lappend decks [pins_deck $corner $cell]
+        foreach kind {setup hold} {
+            foreach rail [dict keys [dict get $setup cell rails]] {
+                lappend decks [search_deck $corner $cell $kind $rail 0 [first_offsets $kind] {}]
             }
         }
     }
     return $decks
 }
 
-proc char::record {decks result} {
-    variable options
-    set lines [list "# deck, cost (ns simulated), wall time (s); [dict get $options jobs] at once"]
-    foreach name [dict get $result started] {
-        foreach deck $decks {
-            if {[dict get $deck name] eq $name} {
-                set cost [dict get $deck cost]
-            }
+# the rest of the grid, a deck for each output
+proc char::table_decks {corner cell load} {
+    variable steps
+    set setup [setup_of $corner $cell]
+    set slews [list]
+    for {set index 1} {$index < [llength [dict get $setup slews]]} {incr index} {
+        lappend slews $index
+    }
+    set decks [list]
+    foreach output [dict get $setup cell outputs] {
+        set deck [decks::arcs_deck $setup [list $output] $slews $load \
+            [dict get $steps $corner $cell $load] [abstol $corner $cell]]
+        lappend decks [make $corner $cell arcs_${output}_l$load $deck [list char::keep $corner $cell]]
+    }
+    return $decks
+}
+
+proc char::pins_deck {corner cell} {
+    variable steps
+    set deck [decks::pins_deck [setup_of $corner $cell] [dict get $steps $corner $cell 0] \
+        [abstol $corner $cell]]
+    return [make $corner $cell pins $deck [list char::pins_done $corner $cell]]
+}
+
+proc char::pins_done {corner cell figures} {
+    keep $corner $cell $figures
+    set deck [decks::leakage_deck [setup_of $corner $cell] $figures]
+    return [list [make $corner $cell leakage $deck [list char::keep $corner $cell]]]
+}
+
+# setup and hold searches
+
+proc char::first_offsets {kind} {
+    variable windows
+    variable first_points
+    lassign [dict get $windows $kind] low high
+    return [reduce::spread $low $high $first_points]
+}
+
+proc char::search_deck {corner cell kind rail round offsets known} {
+    variable steps
+    set deck [decks::search_deck [setup_of $corner $cell] $kind $rail $offsets \
+        [dict get $steps $corner $cell 0] [abstol $corner $cell]]
+    return [make $corner $cell ${kind}_${rail}_r$round $deck \
+        [list char::search_done $corner $cell $kind $rail $round $offsets $known]]
+}
+
+# probes of a search deck as {t passes}
+proc char::verdicts {corner cell kind rail offsets figures} {
+    set corner_data [dict get [setup_of $corner $cell] corner]
+    set probes [list]
+    set index 0
+    foreach offset $offsets {
+        set tag [decks::probe_tag $kind $rail $index]
+        if {$kind eq "setup"} {
+            set passes [reduce::captures [reduce::figure $figures ${tag}_high] \
+                [reduce::figure $figures ${tag}_low] [dict get $corner_data vdd] [dict get $corner_data vcc]]
+        } else {
+            set passes [reduce::holds [reduce::figure $figures ${tag}_peak] [dict get $corner_data vcc]]
         }
+        lappend probes [list $offset $passes]
+        incr index
+    }
+    return $probes
+}
+
+proc char::search_done {corner cell kind rail round offsets known figures} {
+    variable constraints
+    variable refinements
+    variable refine_points
+    set probes [concat $known [verdicts $corner $cell $kind $rail $offsets $figures]]
+    lassign [reduce::bracket $probes "$cell $kind of $rail at $corner"] low high
+    if {$round >= $refinements} {
+        dict set constraints $corner $cell $kind $rail $high
+        dict set constraints $corner $cell ${kind}_failing $rail $low
+        return {}
+    }
+    set inside [lrange [reduce::spread $low $high $refine_points] 1 end-1]
+    return [list [search_deck $corner $cell $kind $rail [expr {$round + 1}] $inside \
+        [list [list $low 0] [list $high 1]]]]
+}
+
+# runs
+
+proc char::record {result} {
+    variable options
+    set lines [list "# deck, cost (steps simulated), wall time (s); [dict get $options jobs] at once"]
+    foreach name [dict get $result started] {
+        set cost [dict get $result costs $name]
         set seconds [expr {[dict exists $result times $name] ? [dict get $result times $name] : "none"}]
         lappend lines [format "%-36s %10.1f %8s" $name $cost $seconds]
     }
     lappend lines [format "%-36s %10s %8.1f" total "" [dict get $result total]]
     set path [path [file join [dict get $options work] times.txt]]
+    file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     puts [join $lines \n]
 }
 
+proc char::conditions {corner} {
+    set vdd [string map {. p} [liberty::number [dict get $corner vdd] vdd]]
+    set temp [string map {- m} [liberty::number [dict get $corner temp] temperature]]
+    return [dict get $corner name]_${vdd}v_${temp}c
+}
+
 proc char::library {corner_name cells} {
     variable options
-    set corners [corners [path [dict get $options limits]]]
-    set corner [dict get $corners $corner_name]
+    set corner [dict get [corners [path [dict get $options limits]]] $corner_name]
     set voltages [dict create]
     dict for {supply level} $decks::supplies {
         dict set voltages $supply [dict get [dict create vdd [dict get $corner vdd] \
@@ -166,49 +318,79 @@ proc char::library {corner_name cells} {
     }
     return [dict create name sbl_$corner_name by char/char.tcl \
         source "the decks in [file join [dict get $options work] $corner_name]" \
-        corner $corner thresholds $decks::thresholds slews $decks::slews loads $decks::loads \
-        voltages $voltages cells $cells]
+        corner $corner conditions [conditions $corner] thresholds $decks::thresholds \
+        slews $decks::slews loads $decks::loads load_unit pf delay_template phase_by_load \
+        energy_template energy_by_load voltages $voltages cells $cells]
 }
 
 proc char::main {argv} {
     variable options
+    variable setups
+    variable found
+    variable steps
+    variable constraints
     options $argv
-    set decks [plan]
+    set corners [corners [path [dict get $options limits]]]
+    set decks [list]
+    foreach corner_name [dict get $options corners] {
+        if {![dict exists $corners $corner_name]} {
+            error "no corner $corner_name in [dict get $options limits]"
+        }
+        foreach name [dict get $options cells] {
+            set netlist [path [file join [dict get $options extracted] $name.spice]]
+            set cell [cells::describe $name]
+            dict set setups $corner_name $name [decks::setup [dict get $corners $corner_name] $name \
+                $cell $netlist [cells::ports $netlist $name]]
+            lappend decks [step_deck $corner_name $name 0 [expr {$decks::least_step * 1e-9}] 1]
+        }
+    }
     set result [runner::run $decks [dict get $options jobs]]
-    record $decks $result
+    record $result
     if {[llength [dict get $result failures]] > 0} {
         error "[join [dict get $result failures] \n]\nnot started: [join [dict get $result skipped]]"
     }
 
-    set figures [dict create]
-    set errors [list]
-    foreach deck $decks {
-        set out [file join [dict get $deck folder] out.txt]
-        if {[catch {figures::parse [dict get $deck name] $out [dict get $deck figures]} found]} {
-            lappend errors $found
-            continue
-        }
-        dict set figures [dict get $deck corner] [dict get $deck cell] [dict get $deck group] $found
-    }
-    if {[llength $errors] > 0} {
-        error [join $errors \n]
-    }
-
+    set summary [list]
     foreach corner_name [dict get $options corners] {
         set cells [list]
         foreach name [dict get $options cells] {
-            set cell [cells::describe $name]
-            set found [dict get $figures $corner_name $name]
+            set setup [setup_of $corner_name $name]
+            set cell [dict get $setup cell]
+            set figures [dict get $found $corner_name $name]
             set area [cells::area [path [file join [dict get $options lef] $name.lef]] $name]
             lappend cells [model::cell $name $cell $area \
-                [reduce::capacitance $cell [dict get $found pins]] \
-                [reduce::leakage $cell [dict get $found pins]] \
-                [reduce::tables $cell $decks::slews $decks::loads [dict get $found clock]]]
+                [reduce::capacitance $cell $figures] \
+                [reduce::leakage $cell $figures] \
+                [reduce::tables $cell $decks::slews $decks::loads $figures] \
+                [dict get $constraints $corner_name $name]]
+            lappend summary {*}[summary $corner_name $name]
         }
         set path [path [file join [dict get $options lib] sbl_$corner_name.lib]]
         liberty::write [library $corner_name $cells] $path
         puts "wrote $path"
     }
+    set channel [open [path [file join [dict get $options work] summary.txt]] w]
+    puts $channel [join $summary \n]
+    close $channel
+    puts [join $summary \n]
+}
+
+# steps, and each setup and hold with the greatest t that failed
+proc char::summary {corner cell} {
+    variable steps
+    variable constraints
+    set loads [lsort -integer [dict keys [dict get $steps $corner $cell]]]
+    set lines [list "$corner $cell steps (ns): [join [lmap load $loads {
+        format %.4g [expr {[dict get $steps $corner $cell $load] * 1e9}]
+    }] {, }]"]
+    foreach kind {setup hold} {
+        foreach rail [lsort [dict keys [dict get $constraints $corner $cell $kind]]] {
+            lappend lines [format "%s %s %s of %s: %.5g ns, fails at %.5g ns" $corner $cell $kind $rail \
+                [dict get $constraints $corner $cell $kind $rail] \
+                [dict get $constraints $corner $cell ${kind}_failing $rail]]
+        }
+    }
+    return $lines
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

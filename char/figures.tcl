@@ -4,8 +4,8 @@ namespace eval char::figures {
     # kind: low, high, whether each end is allowed, unit. A delay past one
     # period of the 500 MHz power-clock, or a leakage past 1 uW, is not a
     # figure of that kind: a gate with its clock high and data held draws
-    # about 100 uW. Swing is the measured output's share of the peak, and
-    # drift how far it still moves in the last 0.5 ns of a hold.
+    # about 100 uW. Swing is the measured output's share of the peak, and a
+    # level any node voltage that a probe prints.
     variable ranges {
         delay       {0 2e-9 open open s}
         slew        {0 4e-9 open open s}
@@ -13,7 +13,7 @@ namespace eval char::figures {
         leakage     {0 1e-6 closed open W}
         energy      {{} {} open open J}
         swing       {0.25 1.05 closed closed {of the peak}}
-        drift       {-5e-3 5e-3 open open V}
+        level       {-0.5 2.5 closed closed V}
     }
     variable most_errors 10
 }

@@ -32,7 +32,7 @@ proc char::liberty::template_of {library kind rows what} {
     switch -- $kind {
         delay - energy {
             set shape [list [llength [dict get $library slews]] [llength [dict get $library loads]]]
-            set name ${kind}_template
+            set name [dict get $library ${kind}_template]
         }
         constraint {
             if {[llength $rows] == 1 && [llength [lindex $rows 0]] == 1} {
@@ -74,13 +74,29 @@ proc char::liberty::table {library form rows indent what} {
     return $lines
 }
 
+# energy tables, where any pin has one
+proc char::liberty::has_power {library} {
+    foreach cell [dict get $library cells] {
+        foreach pin [dict get $cell pins] {
+            if {[dict exists $pin power] && [llength [dict get $pin power]] > 0} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 proc char::liberty::templates {library} {
     set lines [list]
     set slews [numbers [dict get $library slews] slews]
     set loads [numbers [dict get $library loads] loads]
-    foreach {group name} {lu_table_template delay_template power_lut_template energy_template} {
+    set groups [list lu_table_template [dict get $library delay_template] input_net_transition]
+    if {[has_power $library]} {
+        lappend groups power_lut_template [dict get $library energy_template] input_transition_time
+    }
+    foreach {group name variable} $groups {
         lappend lines "    $group ($name) \{" \
-            "        variable_1 : input_net_transition ;" \
+            "        variable_1 : $variable ;" \
             "        variable_2 : total_output_net_capacitance ;" \
             "        index_1 (\"$slews\") ;" \
             "        index_2 (\"$loads\") ;" \
@@ -102,7 +118,7 @@ proc char::liberty::header {library} {
     set thresholds [dict get $library thresholds]
     set vdd [number [dict get $corner vdd] vdd]
     set temp [number [dict get $corner temp] temperature]
-    set conditions [dict get $library name]
+    set conditions [dict get $library conditions]
     set lines [list \
         "/* written by [dict get $library by] from [dict get $library source] */" \
         "library ([dict get $library name]) \{" \
@@ -112,7 +128,7 @@ proc char::liberty::header {library} {
         "    current_unit : \"1uA\" ;" \
         "    pulling_resistance_unit : \"1kohm\" ;" \
         "    leakage_power_unit : \"1pW\" ;" \
-        "    capacitive_load_unit (1, ff) ;"]
+        "    capacitive_load_unit (1, [dict get $library load_unit]) ;"]
     foreach {key name} {input input output output lower slew_lower upper slew_upper} {
         set percent [number [expr {100.0 * [dict get $thresholds $key]}] "$key threshold"]
         foreach edge {rise fall} {
@@ -146,8 +162,10 @@ proc char::liberty::pin {library cell pin} {
     set what "[dict get $cell name] pin $name"
     set lines [list "        pin ($name) \{" "            direction : [dict get $pin direction] ;" \
         "            related_power_pin : VPWR ;" "            related_ground_pin : VGND ;"]
-    if {[dict exists $pin capacitance]} {
-        lappend lines "            capacitance : [number [dict get $pin capacitance] "$what capacitance"] ;"
+    foreach key {capacitance rise_capacitance fall_capacitance} {
+        if {[dict exists $pin $key]} {
+            lappend lines "            $key : [number [dict get $pin $key] "$what $key"] ;"
+        }
     }
     if {[dict exists $pin clock] && [dict get $pin clock]} {
         lappend lines "            clock : true ;"

@@ -1,4 +1,4 @@
-# a deck's figures in Liberty units: ns, fF, fJ and pW
+# a deck's figures in Liberty units: ns, pF, pJ and pW
 
 namespace eval char::reduce {}
 
@@ -9,17 +9,67 @@ proc char::reduce::greatest {values what} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-# charge over swing, the greatest over the cases and edges that move the pin
+proc char::reduce::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# for each output and edge, delay, transition and energy over the grid;
+# each entry is the greatest over the vectors of that arc, so the delay and
+# transition are those of the slower way
+proc char::reduce::tables {cell slews loads figures} {
+    set found [dict create]
+    foreach arc [dict get $cell arcs] {
+        set pin [dict get $arc output]
+        set edge [dict get $arc edge]
+        foreach quantity {delay slew energy} scale {1e9 1e9 1e12} {
+            set rows [list]
+            for {set slew 0} {$slew < [llength $slews]} {incr slew} {
+                set row [list]
+                for {set load 0} {$load < [llength $loads]} {incr load} {
+                    set values [lmap number [dict get $arc vectors] {
+                        expr {[figure $figures ${quantity}_${pin}_${edge}_v${number}_s${slew}_l$load] * $scale}
+                    }]
+                    lappend row [greatest $values "$quantity of $pin $edge at $slew $load"]
+                }
+                lappend rows $row
+            }
+            dict set found $pin ${quantity}_$edge $rows
+        }
+    }
+    return $found
+}
+
+# step (ns) at load index: 4 delays and 5 transitions of the slowest arc at
+# the first slew, and at least least_step
+proc char::reduce::step {cell load figures} {
+    set values [list $::char::decks::least_step]
+    foreach arc [dict get $cell arcs] {
+        set pin [dict get $arc output]
+        set edge [dict get $arc edge]
+        set delays [list]
+        set slews [list]
+        foreach number [dict get $arc vectors] {
+            set tag ${pin}_${edge}_v${number}_s0_l$load
+            lappend delays [expr {[figure $figures delay_$tag] * 1e9}]
+            lappend slews [expr {[figure $figures slew_$tag] * 1e9}]
+        }
+        lappend values [expr {$::char::decks::step_delays * [greatest $delays "delay of $pin $edge"]
+            + $::char::decks::step_transitions * [greatest $slews "transition of $pin $edge"]}]
+    }
+    return [greatest $values "the step at load $load"]
+}
+
+# rise and fall capacitance (pF) as measured at each pin's first move up and
+# down, and capacitance as their geometric mean
 proc char::reduce::capacitance {cell figures} {
     set found [dict create]
     foreach pin [dict get $cell inputs] {
-        set values [list]
-        dict for {figure value} $figures {
-            if {[regexp "^cap_${pin}_(rise|fall)_c\\d+\$" $figure]} {
-                lappend values [expr {$value * 1e15}]
-            }
-        }
-        dict set found $pin [greatest $values "the capacitance of $pin"]
+        set rise [expr {[figure $figures cap_${pin}_rise] * 1e12}]
+        set fall [expr {[figure $figures cap_${pin}_fall] * 1e12}]
+        dict set found $pin [dict create capacitance [expr {sqrt($rise * $fall)}] rise $rise fall $fall]
     }
     return $found
 }
@@ -35,64 +85,55 @@ proc char::reduce::when {cell state} {
     return [join $terms " & "]
 }
 
+# leakage (pW) of each state, named by the levels of the vector it was
+# walked to
 proc char::reduce::leakage {cell figures} {
     set states [list]
-    set index 0
-    foreach state [dict get $cell leakage] {
-        set figure leakage_s$index
-        if {![dict exists $figures $figure]} {
-            error "no figure $figure"
-        }
-        lappend states [dict create when [when $cell $state] value [expr {[dict get $figures $figure] * 1e12}]]
-        incr index
+    foreach number [dict get $cell leakage] {
+        lappend states [dict create when [when $cell [::char::cells::at $cell $number]] \
+            value [expr {[figure $figures leakage_v$number] * 1e12}]]
     }
     return $states
 }
 
-# for each output and edge, delay, transition and energy over the grid; each
-# entry is the greatest over the arc cases that measure that output
-proc char::reduce::tables {cell slews loads figures} {
-    set found [dict create]
-    foreach pin [dict get $cell outputs] {
-        set cases [list]
-        set index 0
-        foreach arc [dict get $cell arcs] {
-            if {$pin in [dict get $arc outputs]} {
-                lappend cases $index [llength [dict get $arc outputs]]
-            }
-            incr index
-        }
-        if {[llength $cases] == 0} {
-            continue
-        }
-        foreach edge {rise fall} {
-            foreach quantity {delay slew energy} {
-                set rows [list]
-                for {set slew 0} {$slew < [llength $slews]} {incr slew} {
-                    set row [list]
-                    for {set load 0} {$load < [llength $loads]} {incr load} {
-                        set values [list]
-                        foreach {case shared} $cases {
-                            set tag c${case}_t${slew}_l$load
-                            if {$quantity eq "energy"} {
-                                set figure energy_${edge}_$tag
-                                set scale [expr {1e15 / $shared}]
-                            } else {
-                                set figure ${quantity}_${pin}_${edge}_$tag
-                                set scale 1e9
-                            }
-                            if {![dict exists $figures $figure]} {
-                                error "no figure $figure"
-                            }
-                            lappend values [expr {[dict get $figures $figure] * $scale}]
-                        }
-                        lappend row [greatest $values "$quantity of $pin $edge at $slew $load"]
-                    }
-                    lappend rows $row
-                }
-                dict set found $pin ${quantity}_$edge $rows
-            }
+# setup and hold verdicts
+
+proc char::reduce::captures {high low vdd vcc} {
+    set limits $::char::decks::constraint
+    return [expr {$high >= [dict get $limits high] * $vdd && $low <= $vcc + [dict get $limits margin]}]
+}
+
+proc char::reduce::holds {peak vcc} {
+    return [expr {$peak <= $vcc + [dict get $::char::decks::constraint margin]}]
+}
+
+# probes are {t passes}; returns the greatest t that fails and the next t,
+# which passes, as does every t above it. The window must hold both.
+proc char::reduce::bracket {probes what} {
+    if {[llength $probes] < 2} {
+        error "$what: fewer than two probes"
+    }
+    set sorted [lsort -real -index 0 $probes]
+    if {![lindex $sorted end 1]} {
+        error "$what: fails at every t up to [lindex $sorted end 0] ns"
+    }
+    if {[lindex $sorted 0 1]} {
+        error "$what: passes at [lindex $sorted 0 0] ns, the start of its window"
+    }
+    set last 0
+    for {set index 0} {$index < [llength $sorted]} {incr index} {
+        if {![lindex $sorted $index 1]} {
+            set last $index
         }
     }
-    return $found
+    return [list [lindex $sorted $last 0] [lindex $sorted [expr {$last + 1}] 0]]
+}
+
+# count points from low to high, both included
+proc char::reduce::spread {low high count} {
+    set points [list]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend points [expr {$low + ($high - $low) * $index / ($count - 1.0)}]
+    }
+    return $points
 }

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # tclsh char/specify.tcl ?-lib FILE? ?-models DIR? ?-out DIR? CELL ...
-#
+
 # Path delays are the middle entries (middle transition, middle load) of the
 # cell_rise and cell_fall tables; setup and hold are the greatest entries of
 # the constraint tables.
@@ -37,34 +37,69 @@ proc char::specify::group_text {timing} {
     return $text
 }
 
-# related pin to output: the rise and fall delays, each the greatest middle
-# entry among the timing groups that hold that table, with its source
+# the edge of the related pin that starts an arc, and the table that times it
+proc char::specify::edge_of {timing what} {
+    set type [::char::liberty::attribute $timing timing_type]
+    set sense [::char::liberty::attribute $timing timing_sense]
+    if {$type eq "rising_edge"} {
+        return {posedge cell_rise}
+    }
+    if {$type eq "clear" && $sense eq "positive_unate"} {
+        return {negedge cell_fall}
+    }
+    error "$what: no specify path for a $type arc with sense '$sense'"
+}
+
+# related pin and edge to output: each delay is the greatest middle entry
+# among the timing groups of that arc, with its source
 proc char::specify::paths {cell pin} {
+    set name [lindex [dict get $cell names] 0]
     set found [dict create]
     foreach timing [::char::liberty::children $pin timing] {
         set related [::char::liberty::attribute $timing related_pin]
-        if {[string match *_rising [::char::liberty::attribute $timing timing_type]]
-                || [string match *_falling [::char::liberty::attribute $timing timing_type]]} {
+        if {[regexp {^(setup|hold)_} [::char::liberty::attribute $timing timing_type]]} {
             continue
         }
-        foreach {form edge} {cell_rise rise cell_fall fall} {
-            set table [lindex [::char::liberty::children $timing $form] 0]
-            if {$table eq ""} {
-                continue
-            }
-            lassign [middle [::char::liberty::rows $table]] value row column
-            if {![string is double -strict $value]} {
-                error "[dict get $cell names]: $form of [group_text $timing] has no middle entry"
-            }
-            if {[dict exists $found $related $edge]
-                    && [dict get $found $related $edge value] >= $value} {
-                continue
-            }
-            dict set found $related $edge [dict create value $value \
-                claim "$form\[$row,$column\] of [group_text $timing]"]
+        lassign [edge_of $timing "$name [group_text $timing]"] edge form
+        set table [lindex [::char::liberty::children $timing $form] 0]
+        if {$table eq ""} {
+            error "$name: [group_text $timing] has no $form"
         }
+        lassign [middle [::char::liberty::rows $table]] value row column
+        if {![string is double -strict $value]} {
+            error "$name: $form of [group_text $timing] has no middle entry"
+        }
+        if {[dict exists $found "$edge $related"]
+                && [dict get $found "$edge $related" value] >= $value} {
+            continue
+        }
+        dict set found "$edge $related" [dict create value $value \
+            claim "$form\[$row,$column\] of [group_text $timing]"]
     }
     return $found
+}
+
+# the data input and polarity of an output of the cell's ff
+proc char::specify::data_of {cell output} {
+    set name [lindex [dict get $cell names] 0]
+    set storage [::char::liberty::children $cell ff]
+    if {[llength $storage] != 1} {
+        error "$name: a specify path needs exactly one ff group"
+    }
+    set storage [lindex $storage 0]
+    set data [::char::liberty::attribute $storage next_state]
+    if {![regexp {^\w+$} $data]} {
+        error "$name: next_state '$data' is not a single pin"
+    }
+    set function [::char::liberty::attribute [::char::liberty::child $cell pin $output] function]
+    lassign [dict get $storage names] state inverse
+    if {$function eq $state} {
+        return [list + $data]
+    }
+    if {$function eq $inverse} {
+        return [list - $data]
+    }
+    error "$name: $output is not a state of the ff"
 }
 
 # setup and hold of a data pin, the greatest entry of its tables
@@ -119,18 +154,16 @@ proc char::specify::block {library name outputs} {
         if {[dict size $paths] == 0} {
             error "$name: the Liberty has no arc to $output"
         }
-        dict for {related edges} $paths {
-            foreach edge {rise fall} {
-                if {![dict exists $edges $edge]} {
-                    error "$name: the Liberty has no cell_$edge from $related to $output"
-                }
-                if {[dict get $edges $edge value] <= 0} {
-                    error "$name: [dict get $edges $edge claim] is [dict get $edges $edge value],\
-                        and a path delay must be positive"
-                }
+        lassign [data_of $cell $output] polarity data
+        foreach key [lsort -decreasing [dict keys $paths]] {
+            lassign $key edge related
+            set path [dict get $paths $key]
+            if {[dict get $path value] <= 0} {
+                error "$name: [dict get $path claim] is [dict get $path value],\
+                    and a path delay must be positive"
             }
-            lappend lines "        ($related => $output) = ([dict get $edges rise value], [dict get $edges fall value]);\
-                // [dict get $edges rise claim]; [dict get $edges fall claim]"
+            lappend lines "        ($edge $related => ($output $polarity: $data)) = [dict get $path value];\
+                // [dict get $path claim]"
         }
     }
     foreach pin [::char::liberty::children $cell pin] {
@@ -178,8 +211,11 @@ proc char::specify::insert {model library name source} {
         error "$name: the model must hold exactly one endmodule"
     }
     set block [block $library $name [outputs $model $name]]
-    set lines [concat [list "$marker $source"] [lrange $kept 0 [expr {$last - 1}]] \
-        $block [lrange $kept $last end]]
+    set body [lrange $kept 0 [expr {$last - 1}]]
+    if {[string trim [lindex $body end]] ne ""} {
+        lappend body ""
+    }
+    set lines [concat [list "$marker $source"] $body $block [lrange $kept $last end]]
     return "[join $lines \n]\n"
 }
 

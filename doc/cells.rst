@@ -94,7 +94,7 @@ The buffer copies its dual-rail input to its output rails, one phase later. It c
 
 The sizes and the logic-stage device come from doc/studies/logic_nfet.rst. The layout has two NMOS tiers in the lower half, the logic stage below and the boost pull-downs above, sharing li1 contact columns with the two boost PMOS, whose polys continue those of the pull-downs. The boost PMOS sources reach the tracks through a met1 strap at x = 1.15, with its via1 on PC in sbl_buf_x2 and on PC_B in the twin. The logic stage's VCC drains reach the VCC track through via1 at x = 0.26 and 2.04.
 
-The Verilog model (verilog/sbl_buf_x2.v) captures the input pair on the rising edge of the cell's phase and drives the output rails while the phase is high, and both rails are 0 while it is low. A pair that is not a legal dual-rail value at the edge gives x. This describes the cell in a cascade. Under held full-swing inputs the transistors are transparent while the phase is high, which the model does not describe, so signoff's logic check on the buffer is open until the Liberty model is settled (design review, R1).
+The Liberty model is an ff on the rising edge of the cell's phase, cleared while the phase is low (doc/liberty_model.rst). The Verilog model keeps the last valid input pair seen while the phase is low, copies it to the output rails on the rising edge and drives both rails to 0 while the phase is low. A pair that is high on both rails gives x. PC and PC_B are inout in both views, because they are the row's tracks.
 
 Cells not drawn yet
 -------------------

@@ -42,13 +42,13 @@ The base cell taps PC and the twin taps PC_B. In the twin every PC below reads P
      - ``clock : true``, capacitance, rise_capacitance and fall_capacitance
    * - PC_B
      - inout
-     - capacitance only, no function and no arc (the pass-through track)
+     - capacitance, rise_capacitance and fall_capacitance, no function and no arc (the pass-through track)
    * - Y
      - output
-     - ``function : "IQ"``, max_capacitance, rising_edge and clear arcs from PC
+     - ``function : "IQ"``, rising_edge and clear arcs and internal_power from PC
    * - Y_N
      - output
-     - ``function : "IQN"``, max_capacitance, rising_edge and clear arcs from PC
+     - ``function : "IQN"``, rising_edge and clear arcs and internal_power from PC
    * - VPWR, VCC, VGND
      - pg_pin
      - primary_power (voltage_name VPWR), primary_power (VCC), primary_ground (VGND)
@@ -114,7 +114,7 @@ The cell's entry in signoff/sbl.toml sets the following keys, beside ``bias = {V
 
 ``legal``, ``levels`` and ``vectors`` are set in each SBL cell's [[cell]] entry and not in [library], because signoff fails a ``levels`` key that names a pin which a cell of that entry lacks, and the physical cells have no Y.
 
-These keys must land together with the Liberty files. Without a Liberty group signoff reads the pin directions from the Verilog model, takes the inout PC and PC_B as outputs and refuses a vector that sets them (``vectors holds 'PC=1'; write PIN=0 or PIN=1, of A A_N``, scratch_model_ext_ff_nolib). Until then signoff/sbl.toml as it stands fails the buffers' logic items with "the model never gave Y two known levels", under the pending row sbl:logic:sbl_buf_x2* (scratch_model_current, a copy of signoff/sbl.toml).
+These keys must land together with the Liberty files, and the pending rows sbl:logic:sbl_buf_x2*, sbl:liberty and sbl:arcs must go with them, since signoff fails a row under which nothing fails (scratch_char2, see Characteriser). Without a Liberty group signoff reads the pin directions from the Verilog model, takes the inout PC and PC_B as outputs and refuses a vector that sets them (``vectors holds 'PC=1'; write PIN=0 or PIN=1, of A A_N``, scratch_model_ext_ff_nolib). Until then signoff/sbl.toml as it stands fails the buffers' logic items with "the model never gave Y two known levels", under the pending row sbl:logic:sbl_buf_x2* (scratch_model_current, a copy of signoff/sbl.toml).
 
 .. list-table:: Input sequence of sbl_buf_x2 (in the twin PC and PC_B are exchanged)
    :header-rows: 1
@@ -190,14 +190,14 @@ What the model leaves out
 * A valid input that changes while the phase is high. Under held full-swing inputs the gate follows its inputs while its phase is high, with its high rail at 0.82 of the peak at tt and 0.94 at ss and a standing PC current of 62 uA at tt and 16 uA at ss (schematic, ``ngspice -b explore_tt.cir`` and ``explore_ss.cir`` in build/scratch_model/sim). A cascade never does this, and hold_falling keeps the next value out until the phase has fallen, but the ff does not show it.
 * The rail that a falling phase leaves behind when the inputs are still at the spacer. It stays at 0.84 V at tt and 1.04 V at ss (the same runs), above the highest 0. The sequence brings the next value in as the phase falls, as a cascade does, so signoff never judges that state.
 * The shape of the phase. signoff and the characteriser drive PC with a straight ramp, while the cascade's PC is a sine, whose 20 to 80% slew at 500 MHz is 0.41 ns.
-* Energy. The library has no internal_power. The energy supplied and returned per cycle comes from the cascade and energy benches.
-* max_capacitance, which comes from the cascade bench at each corner and which signoff does not simulate.
-* Constraints in signoff. With ``vectors`` signoff simulates no setup or hold, and notes this. They are the characteriser's own measurement (see What the characteriser measures), and the cascade bench shows whether a cascade meets them.
+* The energy drawn from the phase. The library's internal_power is the energy of the supplies VPWR and VCC, as signoff defines it (see Energy). The energy supplied and returned per cycle by PC comes from the cascade and energy benches.
+* max_capacitance, which comes from the cascade bench at each corner and which signoff does not simulate. It is written once that bench exists (library:bench:cascade).
+* Constraints in signoff. With ``vectors`` signoff simulates no setup or hold, and notes this. They are the characteriser's own measurement (see What the characteriser measures), tests/char_check.test simulates them again, and the cascade bench shows whether a cascade meets them.
 
 Candidates
 ----------
 
-Both candidates were run with the same bias and legal pairs, each with a Verilog model of its own function, through ``signoff run CONFIG --only logic,liberty,arcs -j 3 -v`` on scratch configurations under build/scratch_model/. The schematic configurations are of kind models with ``schematic = "cdl/{cell}.cdl"``, and the extracted ones are copies of signoff/sbl.toml (kind cells) with the trial libraries added to the corners. The scratch Verilog models carry a specify block written from the trial tt tables, so that the liberty check's specify item could be judged. The committed models have none yet. The trial libraries hold both buffers at one corner each, with figures from ngspice runs of throwaway scripts under build/scratch_model/ that build their trials the way signoff builds its own.
+Both candidates were run with the same bias and legal pairs, each with a Verilog model of its own function, through ``signoff run CONFIG --only logic,liberty,arcs -j 3 -v`` on scratch configurations under build/scratch_model/. The schematic configurations are of kind models with ``schematic = "cdl/{cell}.cdl"``, and the extracted ones are copies of signoff/sbl.toml (kind cells) with the trial libraries added to the corners. The scratch Verilog models carry a specify block written from the trial tt tables, so that the liberty check's specify item could be judged. The committed models had none at the time. The trial libraries hold both buffers at one corner each, with figures from ngspice runs of throwaway scripts under build/scratch_model/ that build their trials the way signoff builds its own.
 
 .. list-table:: Results
    :header-rows: 1
@@ -239,14 +239,14 @@ It was dropped for these reasons.
 ff with an own sequence
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-This is the model above. On the schematic the first run (scratch_model_sch_ff) failed four arcs items (``slew/PC-Y/rise/between`` and ``slew/PC-Y/fall/between`` of each cell at tt, 5.1 to 5.5% off against 5% allowed, "the index needs more points") with four PC slews and three loads. With six slews and five loads every item passed. On the extracted cells every item passed at the first run. signoff notes that the constraints were not simulated, since the sequence is given. The results in the table are those of the last runs, with the setup and hold measured at the slews given under What the characteriser measures. With the committed Verilog models, which have no specify block yet, the liberty check fails only its specify items ("(PC => Y) has no delay in Verilog", scratch_model_ext_ff_committed), while logic and arcs pass. This model is kept for every SBL cell.
+This is the model above. On the schematic the first run (scratch_model_sch_ff) failed four arcs items (``slew/PC-Y/rise/between`` and ``slew/PC-Y/fall/between`` of each cell at tt, 5.1 to 5.5% off against 5% allowed, "the index needs more points") with four PC slews and three loads. With six slews and five loads every item passed. On the extracted cells every item passed at the first run. signoff notes that the constraints were not simulated, since the sequence is given. The results in the table are those of the last runs, with the setup and hold measured at the slews given under What the characteriser measures. With the committed Verilog models, which then had no specify block, the liberty check failed only its specify items ("(PC => Y) has no delay in Verilog", scratch_model_ext_ff_committed), while logic and arcs passed. With the specify blocks that char/specify.tcl now writes from lib/sbl_tt.lib, those items pass (scratch_char2). This model is kept for every SBL cell.
 
 No 'tool:' row is needed, since nothing fails. The one thing signoff leaves out for this model is the setup and hold, which the characteriser measures by its own definition and the cascade bench covers in operation.
 
 What the characteriser measures
 -------------------------------
 
-The figures below are needed for each SBL cell at tt and ss, on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice). The figures quoted for the extracted buffer come from ``python3 build/scratch_model/measure.py CELL build/extracted/CELL.spice CORNER c2_ext`` and, for setup and hold, ``python3 build/scratch_model/constraints_only.py`` with the same arguments. signoff simulates that netlist again with the kit's models from libs.tech/combined (sections tt and ss), VPWR at vdd, VCC at 0.5 V and VGND at 0, and compares delays and slews within 5% or 2 ps, and capacitance and leakage within a factor of 1.35. Each figure must be measured as described here to agree.
+The figures below are needed for each SBL cell at tt and ss, on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice). The figures quoted for the extracted buffer come from the characteriser's run ``tclsh char/char.tcl`` (build/char, both corners), which gave every figure within 0.25% of the trial figures of ``python3 build/scratch_model/measure.py CELL build/extracted/CELL.spice CORNER c2_ext`` and ``python3 build/scratch_model/constraints_only.py``. signoff simulates that netlist again with the kit's models from libs.tech/combined (sections tt and ss), VPWR at vdd, VCC at 0.5 V and VGND at 0, and compares delays and slews within 5% or 2 ps, and capacitance and leakage within a factor of 1.35. Each figure must be measured as described here to agree.
 
 Library header
 ~~~~~~~~~~~~~~
@@ -302,7 +302,7 @@ Every cell states each of its own figures, so no default is ever used, and a cel
 Cell and pin attributes
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The cell carries its area from the LEF (12.512 um2 for sbl_buf_x2, within 1% for signoff), the pg_pins, the ff group and the pins of Model, cell_leakage_power and three leakage_power groups. Y and Y_N carry max_capacitance from the cascade bench at that corner.
+The cell carries its area from the LEF (12.512 um2 for sbl_buf_x2, within 1% for signoff), the pg_pins, the ff group and the pins of Model, cell_leakage_power and three leakage_power groups. Y and Y_N carry no max_capacitance until the cascade bench gives it at each corner.
 
 Stimulus common to every figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -368,19 +368,156 @@ Leakage
    * - ``PC & !A & !A_N``
      - vector 2 (the captured rail at the peak)
 
-The state is reached by walking the sequence with the steps of a 2 fF load and 50 ps edges. The node voltages at the end of the walk are the node sets of a DC operating point, with the inputs held at the state's levels. The figure is the power of every source, supplies and inputs together (the sum of minus V times I), at gmin 1e-15 (``option gmin=1e-15``), as in every leakage deck of the project. signoff accepts it within a factor of 1.35 at its own gmin or at 1e-15. cell_leakage_power is the mean of the three and must lie within 1.35 of their range. On the extracted buffer the states give 3.61, 3.61 and 2.86 pW at tt and 0.010, 0.010 and 0.48 pW at ss.
+The state is reached by walking the sequence with the steps of a 2 fF load and 50 ps edges. The output voltages at the end of the walk are the node sets of a DC operating point, with the inputs held at the state's levels. The figure is the power of every source, supplies and inputs together (the sum of minus V times I), at gmin 1e-15 (``option gmin=1e-15``), as in every leakage deck of the project. signoff accepts it within a factor of 1.35 at its own gmin or at 1e-15. cell_leakage_power is the mean of the three and must lie within 1.35 of their range. On the extracted buffer the states give 3.61, 3.61 and 2.86 pW at tt and 0.010, 0.010 and 0.48 pW at ss.
 
 Setup and hold
 ~~~~~~~~~~~~~~
 
-signoff does not simulate these, so their definitions are the project's. Each is one value (a scalar table), measured with PC at 0.4 ns slew, each data rail at 0.2 ns slew and 2 fF on both outputs.
+signoff does not simulate these, so their definitions are the project's. Each is one value (a scalar table), measured with PC at 0.4 ns slew, each data rail at 0.2 ns slew and 2 fF on both outputs, with the step of the first load (2 ns at tt and 2.47 ns at ss).
 
 * setup_rising. Start from the other value (vector 1 with the other rail set), raise PC one step later while that rail returns to the spacer, and lower PC a step after that with the inputs still at the spacer, so that the captured rail is left floating. The rail under test then rises t before PC's next 50% rising crossing and returns to the spacer at that crossing. The cell captures when, 0.9 step after the crossing, the rail that should be high is at least 0.9 of vdd and the other at most VCC + 0.1 V. The setup is the least t that captures, searched from 0 to 1 ns on a 0.1 ns grid and refined three times in eight steps.
 * hold_falling. Capture the other value and leave the inputs at the spacer while PC is high. Lower PC, and raise the rail under test t after PC's 50% falling crossing. The cell holds when the rail that must stay low never exceeds VCC + 0.1 V. The hold is the least t that holds, searched from -0.5 to 0.5 ns in the same way. It is negative, because a value that arrives shortly before the phase starts to fall is too late to turn the boost pair over.
 
-On the extracted buffer the setup is 185 ps at tt and 246 ps at ss, and the hold is -367 ps at tt and -487 ps at ss. The setup depends strongly on the slews, so a two-by-two table would be the first refinement.
+On the extracted buffer the setup is 185 to 186 ps at tt and 245 to 248 ps at ss, and the hold is -368 to -367 ps at tt and -488 to -487 ps at ss, over both rails of both cells (build/char/summary.txt of the runs in Characteriser). The greatest t that fails lies 0.3 ps below each. The setup depends strongly on the slews, so a two-by-two table would be the first refinement.
+
+tests/char_check.test simulates each of them again on the committed libraries, at both corners, for both cells and both rails. It reads the scalar from lib/sbl_CORNER.lib, moves it by 30% of its size to each side, and builds its own transients from the definitions above. A setup of 1.3 times the figure must capture and one of 0.7 times must not, and a hold 30% of its size later than the figure must hold and one 30% earlier must not. All 32 cases behaved so (``tclsh tests/all.tcl``). Every capture left the high rail at vdd and the other under 10 nV, and every miss the reverse. A hold that holds kept the quiet rail at 0.51 V or less, and one that fails lifted it to 0.81 to 1.29 V. The same test with the setups or holds of the libraries doubled or halved failed 8 of its 32 cases each time, one for every cell, corner and rail, so it tells a factor of 2. It also fails any constraint of a data pin that is not setup_rising or hold_falling.
+
+Energy
+~~~~~~
+
+Y and Y_N carry an internal_power group related to the phase, over the grid of the delays, in pJ (the capacitive load unit times 1 V squared). Its rise_power comes from the rising_edge vector and its fall_power from the clear vectors, taking the greater of the two ways. Each entry is the energy that VPWR and VCC give over the watched run of that arc, less their power at the end of the run times its length, which is signoff's definition. The phase charges the load, so the load's CV² is not taken off. The energy drawn from PC is no part of it.
+
+signoff compares rise_power plus fall_power at the first slew and load with its own run. In scratch_char2 it measured 2.32 fJ for Y and 2.061 fJ for Y_N of sbl_buf_x2 at tt, and 2.145 and 1.922 fJ at ss, and the library agrees within 0.1% for both cells. The rise_power is negative (-5.27 fJ for Y at tt, first slew and load), because VPWR takes back 5.45 fJ while the phase rises. The n-well of the p-channel pair is tied to VPWR, and the phase and the rising rail drive diffusions in it.
+
+PC, A and A_N carry no internal_power. Under ``vectors`` signoff simulates the energy of no input, and the supply energy of a phase edge is already in the tables of Y and Y_N. A data rail draws the charge of its pin capacitance, which a power tool takes from the capacitance.
 
 Trial file
 ~~~~~~~~~~
 
-tests/cases/liberty_model_sbl_buf_x2_tt.lib is a trial library of sbl_buf_x2 alone at tt, in the model above, for the characteriser's tests to parse. Its figures come from the runs named in its first lines and it holds no max_capacitance. It is no part of the library.
+tests/cases/liberty_model_sbl_buf_x2_tt.lib is a trial library of sbl_buf_x2 alone at tt, in the model above, for the characteriser's tests to parse. Its figures come from the runs named in its first lines and it holds no max_capacitance. It is no part of the library. tests/char.test checks that lib/sbl_tt.lib has its pins, directions, functions, arcs and tables.
+
+Characteriser
+-------------
+
+char/char.tcl measures every figure above on build/extracted/CELL.spice at tt and ss and writes build/lib/sbl_tt.lib and build/lib/sbl_ss.lib. The committed copies in lib/ and the specify blocks of the Verilog models are written by two targets of char/char.mk, which the top Makefile includes.
+
+.. list-table:: Targets of char/char.mk
+   :header-rows: 1
+
+   * - Target
+     - Runs
+     - From
+   * - build/extracted/CELL.spice
+     - ``signoff extract signoff/sbl.toml CELL --out build/char/extract/CELL -j 1``
+     - build/mag/CELL.mag, cdl/CELL.cdl
+   * - liberty (build/lib/sbl_tt.lib and build/lib/sbl_ss.lib)
+     - ``tclsh char/char.tcl -corners "tt ss" -cells "CELL ..."``
+     - the extracted netlists, char/\*.tcl but specify.tcl, bench/measure.tcl, signoff/sbl.limits.toml and lef/CELL.lef
+   * - update-lib
+     - copies build/lib/sbl_tt.lib and build/lib/sbl_ss.lib to lib/
+     - liberty
+   * - update-specify
+     - ``tclsh char/specify.tcl -lib lib/sbl_tt.lib CELL ...``
+     - lib/sbl_tt.lib
+
+CHAR_JOBS sets how many ngspice runs go at once. It defaults to one a core (nproc), and each run has one thread. The first line of each Liberty file names char/char.tcl and the deck folder, and the first line of each Verilog model names char/specify.tcl and lib/sbl_tt.lib. The specify block holds the posedge path of each output from the rising_edge cell_rise, the negedge path from the clear cell_fall, both the middle entries of their tables (0.2 ns and 0.01 pF), and the $setup and $hold of each data pin, the greater of its rise and fall constraints. Each line names its table entry in a comment.
+
+Decks
+~~~~~
+
+Each deck is one ngspice run of one cell at one corner, in build/char/CORNER/CELL/GROUP/deck.cir, and prints its figures as ``name = number`` into out.txt beside it. The kit's models are the tt or ss section of libs.tech/combined/sky130.lib.spice, written out as its .param and .include lines, because ngspice takes over ten seconds to find a section through ``.lib`` and well under one to read its files. Every transient uses signoff's time steps (at most a twentieth of the run after its watch, a tenth of that as print step) and options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Holds
+     - Starts after
+   * - step_lL_rN
+     - every arc way at the first slew and load L, round N
+     - the first round at once, at 2 ns. A round follows while the step that its figures give differs from the step it used by more than 0.5%, for at most 8 rounds. Load 0 settles first, since its step sets abstol.
+   * - arcs_Y_lL, arcs_Y_N_lL
+     - the arcs of one output at the other five slews and load L
+     - the settled step of load L
+   * - pins
+     - the first move of each input each way, and the walks to the leakage states
+     - the settled step of load 0
+   * - leakage
+     - the DC power of the three leakage states
+     - pins, whose walks give the node sets
+   * - setup_RAIL_rN, hold_RAIL_rN
+     - the probes of one round of a search, 11 in the first and 6 in each of three refinements
+     - the settled step of load 0, then the round before
+
+The runner starts the waiting deck with the largest cost first, the cost being the number of steps it simulates, and adds the decks that follow from a finished deck to those waiting. A deck fails when ngspice ends with an error, stops before the deck's last line, prints an error or a failed measure, leaves out a figure or prints one that is no number or lies outside its range. A failed deck stops the run and no Liberty is written.
+
+.. list-table:: Ranges of printed figures
+   :header-rows: 1
+
+   * - Kind
+     - Range
+   * - delay
+     - above 0 and below 2 ns
+   * - slew
+     - above 0 and below 4 ns
+   * - capacitance
+     - above 0 and below 100 fF
+   * - leakage
+     - at least 0 and below 1 uW
+   * - energy
+     - finite
+   * - swing (of an arc's output, as a share of vdd)
+     - 0.25 to 1.05
+   * - level (a node voltage that a probe or walk prints)
+     - -0.5 to 2.5 V
+
+The steps settled at 2, 2, 2, 2.32 and 3.77 ns at tt and 2.47, 3.64, 5.66, 9.77 and 15.9 ns at ss for the five loads (build/char/summary.txt), in 7 step decks a cell at tt and 12 at ss. The largest delay at ss, 1.98 ns of the clear arc at 1 ns and 35 fF, lies inside the delay range.
+
+Deck times
+~~~~~~~~~~
+
+Both runs below hold 150 decks for both cells at both corners, simulate 6613 steps and wrote the same bytes. build/char/times.txt lists each deck's cost and wall time for the last run, and build/char/times_8cores.txt and times_2cores.txt keep both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (2026-12-20)
+     - Longest deck
+     - Sum of deck times
+     - Wall time
+   * - ``tclsh char/char.tcl -jobs 8``
+     - 2.29 s (ss/sbl_buf_x2/arcs_Y_N_l4)
+     - 169 s
+     - 22.9 s
+   * - ``taskset -c 0,1 tclsh char/char.tcl``
+     - 2.35 s (ss/sbl_buf_x2_pcb/arcs_Y_N_l1)
+     - 165 s
+     - 84.2 s
+
+Under two cores the decks kept both busy for 98% of the wall time. The machine was shared with other runs at a load average of about 2.6.
+
+Sign-off of the written library
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+build/scratch_char2/sbl.toml (name scratch_char2) is signoff/sbl.toml with the corner lib entries, the legal, levels and vectors keys of both buffers and a [[rebuilt]] entry for lib/\*.lib against build/lib/\*.lib. ``signoff run build/scratch_char2/sbl.toml --only logic,liberty,arcs,rebuilt -v`` gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Items of the cells
+     - Other items
+   * - logic
+     - 17 of 17 passed
+     - pending/sbl_buf_x2* failed: nothing fails under the pending row sbl:logic:sbl_buf_x2*
+   * - liberty
+     - 30 of 30 passed, specify items included
+     - pending/\* failed: nothing fails under the pending row sbl:liberty
+   * - arcs
+     - 70 of 70 passed, energy items included
+     - pending/\* failed: nothing fails under the pending row sbl:arcs
+   * - rebuilt
+     - 16 of 16 passed, lib/sbl_tt.lib and lib/sbl_ss.lib with 0 entries that differ
+     -
+
+The three failures are the pending rows that must leave signoff/pending when the configuration lines land.

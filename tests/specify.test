@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-set work [file join $root build scratch_char tests specify]
+set work [file join $root build char tests specify]
 source [file join $root char specify.tcl]
 file delete -force $work
 file mkdir $work
@@ -38,12 +38,39 @@ proc lib_with {name pattern replacement} {
     write_work $name [regsub -all -- $pattern [text_of [case specify_buf.lib]] $replacement]
 }
 
+# the case's data set, with Y_N timed by two rising_edge groups under
+# conditions; the second group's middle cell_rise entry is given
+proc lib_two_groups {name middle} {
+    set channel [open [case char_small.dict] r]
+    set library [read $channel]
+    close $channel
+    dict set library name specify_buf
+    dict set library by tests/specify.test
+    set cell [lindex [dict get $library cells] 0]
+    dict set cell name sbl_buf_x2
+    set pins [dict get $cell pins]
+    set index [lsearch -index 1 $pins Y_N]
+    set pin [lindex $pins $index]
+    set timing [dict get $pin timing]
+    set first [lindex $timing 0]
+    dict set first when A_N
+    set second $first
+    dict set second when !A
+    set rows [dict get $second tables cell_rise]
+    lset rows 1 1 $middle
+    dict set second tables cell_rise $rows
+    dict set pin timing [concat [list $first $second] [lrange $timing 1 end]]
+    dict set cell pins [lreplace $pins $index $index $pin]
+    dict set library cells [list $cell]
+    write_work $name [char::liberty::text $library]
+}
+
 # the entry a claim names, such as cell_rise[1,1] of PC rising_edge when !A
-proc claimed {library output claim} {
+proc claimed {library cell output claim} {
     if {![regexp {^(\w+)\[(\d+),(\d+)\] of (\S+) (\S+)(?: when (.*))?$} $claim -> form row column related type when]} {
         error "unreadable claim '$claim'"
     }
-    set pin [char::liberty::child [char::liberty::child $library cell sbl_buf_x2] pin $output]
+    set pin [char::liberty::child [char::liberty::child $library cell $cell] pin $output]
     set found [list]
     foreach timing [char::liberty::children $pin timing] {
         if {[char::liberty::attribute $timing related_pin] eq $related
@@ -61,11 +88,11 @@ proc claimed {library output claim} {
 }
 
 # the greatest entry of the constraint tables a claim names
-proc claimed_limit {library data claim} {
+proc claimed_limit {library cell data claim} {
     if {![regexp {^greatest of (\S+) (\S+)$} $claim -> related type]} {
         error "unreadable claim '$claim'"
     }
-    set pin [char::liberty::child [char::liberty::child $library cell sbl_buf_x2] pin $data]
+    set pin [char::liberty::child [char::liberty::child $library cell $cell] pin $data]
     set values [list]
     foreach timing [char::liberty::children $pin timing] {
         if {[char::liberty::attribute $timing related_pin] eq $related
@@ -79,28 +106,40 @@ proc claimed_limit {library data claim} {
             }
         }
     }
+    if {[llength $values] == 0} {
+        error "claim '$claim' names no table of $data"
+    }
     tcl::mathfunc::max {*}$values
 }
 
-# every delay and limit of a written model against the entry its comment names
-proc unsupported {model lib} {
+# every delay and limit of a written model against the entry its comment
+# names; the edge must be the one the arc's type starts from
+proc unsupported {model lib {cell sbl_buf_x2}} {
     set library [char::liberty::read_file $lib]
     set misses [list]
     set count 0
+    set edges {rising_edge posedge clear negedge setup_rising posedge hold_falling negedge}
     foreach line [split [text_of $model] \n] {
-        if {[regexp {^\s*\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\); // (.*); (.*)$} $line -> related output rise fall rise_claim fall_claim]} {
-            foreach value [list $rise $fall] claim [list $rise_claim $fall_claim] {
-                incr count
-                if {$value != [claimed $library $output $claim]} {
-                    lappend misses "$line: $value is not $claim"
-                }
+        if {[regexp {^\s*\((posedge|negedge) (\w+) => \((\w+) [+-]: \w+\)\) = ([^;]+); // (.*)$} $line -> edge related output value claim]} {
+            incr count
+            if {$value != [claimed $library $cell $output $claim]} {
+                lappend misses "$line: $value is not $claim"
+            }
+            if {![regexp { of \S+ (\S+)} $claim -> type] || ![dict exists $edges $type]
+                    || [dict get $edges $type] ne $edge || ![string match "* of $related *" $claim]} {
+                lappend misses "$line: $edge $related does not start $claim"
             }
         } elseif {[regexp {^\s*\$(setup|hold)\((.*)\); // (.*)$} $line -> kind arguments claim]} {
             incr count
             set words [lmap word [split $arguments ,] {string trim $word}]
             set data [expr {$kind eq "setup" ? [lindex $words 0] : [lindex $words 1]}]
-            if {[lindex $words 2] != [claimed_limit $library $data $claim]} {
+            set event [expr {$kind eq "setup" ? [lindex $words 1] : [lindex $words 0]}]
+            if {[lindex $words 2] != [claimed_limit $library $cell $data $claim]} {
                 lappend misses "$line: [lindex $words 2] is not $claim"
+            }
+            if {![regexp {^greatest of (\S+) (\S+)$} $claim -> related type] || ![dict exists $edges $type]
+                    || $event ne "[dict get $edges $type] $related" || ![string match ${kind}_* $type]} {
+                lappend misses "$line: $event does not start $claim"
             }
         } elseif {[regexp {=>|\$setup|\$hold} $line]} {
             lappend misses "unread: $line"
@@ -120,41 +159,65 @@ test specify-1.1 {the first line names the script and the Liberty} -body {
 test specify-1.2 {each delay and limit is the table entry it names} -body {
     run_specify -lib [case specify_buf.lib] -models $models -out $out sbl_buf_x2
     unsupported [file join $out sbl_buf_x2.v] [case specify_buf.lib]
-} -result {6 {}}
+} -result {8 {}}
 
-test specify-1.3 {delays are the middle entries} -body {
+test specify-1.3 {delays are the middle entries, from the edge that starts each arc} -body {
     run_specify -lib [case specify_buf.lib] -models $models -out $out sbl_buf_x2
     lsearch -all -inline -regexp [split [text_of [file join $out sbl_buf_x2.v]] \n] {=>}
-} -result {{        (PC => Y) = (0.30055, 0.078811); // cell_rise[1,1] of PC rising_edge; cell_fall[1,1] of PC clear} {        (PC => Y_N) = (0.41, 0.079533); // cell_rise[1,1] of PC rising_edge when !A; cell_fall[1,1] of PC clear}}
+} -result {{        (posedge PC => (Y +: A)) = 0.30055; // cell_rise[1,1] of PC rising_edge} {        (negedge PC => (Y +: A)) = 0.078811; // cell_fall[1,1] of PC clear} {        (posedge PC => (Y_N -: A)) = 0.30172; // cell_rise[1,1] of PC rising_edge} {        (negedge PC => (Y_N -: A)) = 0.079533; // cell_fall[1,1] of PC clear}}
 
 test specify-1.4 {the greater of two middle entries, the second group greater} -body {
-    run_specify -lib [case specify_buf.lib] -models $models -out $out sbl_buf_x2
-    regexp -inline {\(PC => Y_N\) = \(([^,]+),[^/]*// ([^;]*);} [text_of [file join $out sbl_buf_x2.v]]
-} -result {{(PC => Y_N) = (0.41, 0.079533); // cell_rise[1,1] of PC rising_edge when !A;} 0.41 {cell_rise[1,1] of PC rising_edge when !A}}
+    set lib [lib_two_groups second_greater.lib 0.41]
+    run_specify -lib $lib -models $models -out $out sbl_buf_x2
+    list [lsearch -inline -regexp [split [text_of [file join $out sbl_buf_x2.v]] \n] {posedge PC => \(Y_N}] \
+        [unsupported [file join $out sbl_buf_x2.v] $lib]
+} -result {{        (posedge PC => (Y_N -: A)) = 0.41; // cell_rise[1,1] of PC rising_edge when !A} {8 {}}}
 
 test specify-1.5 {the greater of two middle entries, the first group greater} -body {
-    set lib [lib_with swapped.lib {"0.27391, 0.30172, 0.3539"} {"0.27391, 0.52, 0.3539"}]
+    set lib [lib_two_groups first_greater.lib 0.21]
     run_specify -lib $lib -models $models -out $out sbl_buf_x2
-    list [regexp -inline {\(PC => Y_N\) = \(([^,]+),[^/]*// ([^;]*);} [text_of [file join $out sbl_buf_x2.v]]] \
+    list [lsearch -inline -regexp [split [text_of [file join $out sbl_buf_x2.v]] \n] {posedge PC => \(Y_N}] \
         [unsupported [file join $out sbl_buf_x2.v] $lib]
-} -result {{{(PC => Y_N) = (0.52, 0.079533); // cell_rise[1,1] of PC rising_edge when A_N;} 0.52 {cell_rise[1,1] of PC rising_edge when A_N}} {6 {}}}
+} -result {{        (posedge PC => (Y_N -: A)) = 0.30172; // cell_rise[1,1] of PC rising_edge when A_N} {8 {}}}
 
-test specify-1.6 {setup and hold are the greatest entries} -body {
+test specify-1.6 {setup and hold are the greatest entries, the fall table greater} -body {
     run_specify -lib [case specify_buf.lib] -models $models -out $out sbl_buf_x2
     lsearch -all -inline -regexp [split [text_of [file join $out sbl_buf_x2.v]] \n] {\$(setup|hold)}
-} -result {{        $setup(A, posedge PC, 0.066); // greatest of PC setup_rising} {        $hold(posedge PC, A, 0.015); // greatest of PC hold_rising}}
+} -result {{        $setup(A, posedge PC, 0.18601); // greatest of PC setup_rising} {        $hold(negedge PC, A, -0.36676); // greatest of PC hold_falling} {        $setup(A_N, posedge PC, 0.18601); // greatest of PC setup_rising} {        $hold(negedge PC, A_N, -0.36676); // greatest of PC hold_falling}}
 
-test specify-1.7 {setup is the greatest entry when the fall table holds it} -body {
-    set lib [lib_with fall_greater.lib {"0.044, 0.061"} {"0.044, 0.071"}]
+test specify-1.7 {setup is the greatest entry when the rise table holds it} -body {
+    set lib [lib_with rise_greater.lib {values \("0.18455"\)} {values ("0.19")}]
     run_specify -lib $lib -models $models -out $out sbl_buf_x2
-    list [lsearch -inline -regexp [split [text_of [file join $out sbl_buf_x2.v]] \n] {\$setup}] \
+    list [lsearch -all -inline -regexp [split [text_of [file join $out sbl_buf_x2.v]] \n] {\$setup}] \
         [unsupported [file join $out sbl_buf_x2.v] $lib]
-} -result {{        $setup(A, posedge PC, 0.071); // greatest of PC setup_rising} {6 {}}}
+} -result {{{        $setup(A, posedge PC, 0.19); // greatest of PC setup_rising} {        $setup(A_N, posedge PC, 0.19); // greatest of PC setup_rising}} {8 {}}}
 
-test specify-2.1 {a Liberty without the arc fails} -body {
-    set lib [lib_with noarc.lib {cell_fall \(delay_template\) \{\s*values \("0.011032[^;]*;\s*\}} {}]
+test specify-1.8 {the twin's paths start from PC_B} -body {
+    set lib [lib_with twin.lib {sbl_buf_x2\M} sbl_buf_x2_pcb]
+    set lib [write_work twin.lib [string map {"\"PC\"" "\"PC_B\"" "\"!PC\"" "\"!PC_B\""} [text_of $lib]]]
+    run_specify -lib $lib -models $models -out $out sbl_buf_x2_pcb
+    list [lsearch -all -inline -regexp [split [text_of [file join $out sbl_buf_x2_pcb.v]] \n] {=>}] \
+        [unsupported [file join $out sbl_buf_x2_pcb.v] $lib sbl_buf_x2_pcb]
+} -result {{{        (posedge PC_B => (Y +: A)) = 0.30055; // cell_rise[1,1] of PC_B rising_edge} {        (negedge PC_B => (Y +: A)) = 0.078811; // cell_fall[1,1] of PC_B clear} {        (posedge PC_B => (Y_N -: A)) = 0.30172; // cell_rise[1,1] of PC_B rising_edge} {        (negedge PC_B => (Y_N -: A)) = 0.079533; // cell_fall[1,1] of PC_B clear}} {8 {}}}
+
+test specify-1.9 {the check catches a delay that names the wrong edge} -body {
+    run_specify -lib [case specify_buf.lib] -models $models -out $out sbl_buf_x2
+    set swapped [write_work swapped/sbl_buf_x2.v [string map {"(negedge PC => (Y +: A))" "(posedge PC => (Y +: A))"} \
+        [text_of [file join $out sbl_buf_x2.v]]]]
+    lindex [unsupported $swapped [case specify_buf.lib]] 1
+} -result {{        (posedge PC => (Y +: A)) = 0.078811; // cell_fall[1,1] of PC clear: posedge PC does not start cell_fall[1,1] of PC clear}}
+
+test specify-1.10 {the check catches a delay that is not the entry it names} -body {
+    run_specify -lib [case specify_buf.lib] -models $models -out $out sbl_buf_x2
+    set changed [write_work changed/sbl_buf_x2.v [string map {"= 0.30055;" "= 0.31;"} \
+        [text_of [file join $out sbl_buf_x2.v]]]]
+    lindex [unsupported $changed [case specify_buf.lib]] 1
+} -result {{        (posedge PC => (Y +: A)) = 0.31; // cell_rise[1,1] of PC rising_edge: 0.31 is not cell_rise[1,1] of PC rising_edge}}
+
+test specify-2.1 {a Liberty without the arc's table fails} -body {
+    set lib [lib_with noarc.lib {cell_fall \(phase_by_load\) \{\s*values \("0.011032[^;]*;\s*\}} {}]
     run_specify -lib $lib -models $models -out [file join $work noarc] sbl_buf_x2
-} -result {1 {sbl_buf_x2: the Liberty has no cell_fall from PC to Y_N}}
+} -result {1 {sbl_buf_x2: PC clear has no cell_fall}}
 
 test specify-2.2 {an output without any timing fails} -body {
     set lib [lib_with nopin.lib {pin \(Y_N\)} {pin (Z)}]
@@ -181,6 +244,21 @@ test specify-2.6 {a middle entry that is not positive fails} -body {
     run_specify -lib $lib -models $models -out [file join $work negative] sbl_buf_x2
 } -result {1 {sbl_buf_x2: cell_fall[1,1] of PC clear is -0.078811, and a path delay must be positive}}
 
+test specify-2.7 {an arc type with no edge to start from fails} -body {
+    set lib [lib_with preset.lib {timing_type : clear ;} {timing_type : preset ;}]
+    run_specify -lib $lib -models $models -out [file join $work preset] sbl_buf_x2
+} -result {1 {sbl_buf_x2 PC preset: no specify path for a preset arc with sense 'positive_unate'}}
+
+test specify-2.8 {an output that is no state of the ff fails} -body {
+    set lib [lib_with nostate.lib {function : "IQN" ;} {function : "A_N" ;}]
+    run_specify -lib $lib -models $models -out [file join $work nostate] sbl_buf_x2
+} -result {1 {sbl_buf_x2: Y_N is not a state of the ff}}
+
+test specify-2.9 {a cell without an ff fails} -body {
+    set lib [lib_with noff.lib {ff \(IQ, IQN\)} {latch (IQ, IQN)}]
+    run_specify -lib $lib -models $models -out [file join $work noff] sbl_buf_x2
+} -result {1 {sbl_buf_x2: a specify path needs exactly one ff group}}
+
 test specify-3.1 {an old block and marker are replaced, and a second run changes nothing} -body {
     write_work old/sbl_buf_x2.v [text_of [case specify_old_block.v]]
     run_specify -lib [case specify_buf.lib] -models [file join $work old] -out [file join $work once] sbl_buf_x2
@@ -194,5 +272,22 @@ test specify-3.2 {the written model compiles in Icarus Verilog} -body {
     run_specify -lib [case specify_buf.lib] -models $models -out $out sbl_buf_x2
     exec iverilog -g2012 -o [file join $work buf.vvp] [file join $out sbl_buf_x2.v] 2>@1
 } -result {}
+
+# the committed models against the committed tt Liberty
+
+foreach name {sbl_buf_x2 sbl_buf_x2_pcb} {
+    test specify-4.1.$name "$name: the first line names the script and lib/sbl_tt.lib" -body {
+        lindex [split [text_of [file join $root verilog $name.v]] \n] 0
+    } -result {// specify block written by char/specify.tcl from lib/sbl_tt.lib}
+
+    test specify-4.2.$name "$name: each delay and limit is the lib/sbl_tt.lib entry it names" -body {
+        unsupported [file join $root verilog $name.v] [file join $root lib sbl_tt.lib] $name
+    } -result {8 {}}
+
+    test specify-4.3.$name "$name: the committed model is what the writer gives" -body {
+        run_specify -lib [file join $root lib sbl_tt.lib] -models $models -out [file join $work again] $name
+        expr {[text_of [file join $root verilog $name.v]] eq [text_of [file join $work again $name.v]]}
+    } -result 1
+}
 
 cleanupTests

@@ -1,3 +1,4 @@
+// specify block written by char/specify.tcl from lib/sbl_tt.lib
 `timescale 1ns / 1ps
 `celldefine
 module sbl_buf_x2 (A, A_N, Y, Y_N, PC, PC_B
@@ -31,5 +32,16 @@ module sbl_buf_x2 (A, A_N, Y, Y_N, PC, PC_B
 
     assign Y = PC ? state : 1'b0;
     assign Y_N = PC ? state_n : 1'b0;
+
+    specify
+        (posedge PC => (Y +: A)) = 0.16007; // cell_rise[2,2] of PC rising_edge
+        (negedge PC => (Y +: A)) = 0.19874; // cell_fall[2,2] of PC clear
+        (posedge PC => (Y_N -: A)) = 0.15997; // cell_rise[2,2] of PC rising_edge
+        (negedge PC => (Y_N -: A)) = 0.19727; // cell_fall[2,2] of PC clear
+        $setup(A, posedge PC, 0.18601); // greatest of PC setup_rising
+        $hold(negedge PC, A, -0.36676); // greatest of PC hold_falling
+        $setup(A_N, posedge PC, 0.18601); // greatest of PC setup_rising
+        $hold(negedge PC, A_N, -0.36676); // greatest of PC hold_falling
+    endspecify
 endmodule
 `endcelldefine
