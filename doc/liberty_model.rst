@@ -114,7 +114,7 @@ The cell's entry in signoff/sbl.toml sets the following keys, beside ``bias = {V
 
 ``legal``, ``levels`` and ``vectors`` are set in each SBL cell's [[cell]] entry and not in [library], because signoff fails a ``levels`` key that names a pin which a cell of that entry lacks, and the physical cells have no Y.
 
-These keys must land together with the Liberty files, and the pending rows sbl:logic:sbl_buf_x2*, sbl:liberty and sbl:arcs must go with them, since signoff fails a row under which nothing fails (scratch_char2, see Characteriser). Without a Liberty group signoff reads the pin directions from the Verilog model, takes the inout PC and PC_B as outputs and refuses a vector that sets them (``vectors holds 'PC=1'; write PIN=0 or PIN=1, of A A_N``, scratch_model_ext_ff_nolib). Until then signoff/sbl.toml as it stands fails the buffers' logic items with "the model never gave Y two known levels", under the pending row sbl:logic:sbl_buf_x2* (scratch_model_current, a copy of signoff/sbl.toml).
+These keys are in signoff/sbl.toml together with the Liberty files. Without a Liberty group signoff reads the pin directions from the Verilog model, takes the inout PC and PC_B as outputs and refuses a vector that sets them (``vectors holds 'PC=1'; write PIN=0 or PIN=1, of A A_N``, scratch_model_ext_ff_nolib).
 
 .. list-table:: Input sequence of sbl_buf_x2 (in the twin PC and PC_B are exchanged)
    :header-rows: 1
