@@ -1,7 +1,7 @@
 Design review
 =============
 
-The library's plan was reviewed before any cell was drawn, and a second set of cases was read from the plan and its specification later. Each finding is kept here with the part of the library that answers it and the test or run that covers it. A row whose test does not exist yet names the part that will carry it, and that part stands in signoff/pending until it is built.
+The library's architecture was reviewed before any cell was drawn, and a second set of cases was read from the architecture and its specification later. Each finding is kept here with the part of the library that answers it and the test or run that covers it. A row whose test does not exist yet names the part that will carry it, and that part stands in signoff/pending until it is built.
 
 First review
 ------------
@@ -101,7 +101,7 @@ Second review
      - Each phase's sum must add, for every gate on that phase, the extracted wire and fanout capacitance of its high rail, taken as the mean of Y and Y_N, and count the cell's own track wiring once.
      - Not built yet: the balance check on the routed block.
    * - 3
-     - The sleep header of the plan, a pfet_01v8_hvt with its gate at VPWR asleep, cannot turn on when awake, because its gate can go no lower than 0 V and a source-gate voltage of 0.5 V is well below its threshold.
+     - The sleep header first specified, a pfet_01v8_hvt with its gate at VPWR asleep, cannot turn on when awake, because its gate can go no lower than 0 V and a source-gate voltage of 0.5 V is well below its threshold.
      - The schematic cascade at tt through that header, gate at 0 V, lets the VCC pin sag below 0 V and gives wrong values in three of four runs. The header is now an nfet_01v8 of W = 0.42 um and L = 0.15 um, gate at VPWR awake and VGND asleep, which keeps every swing within 0.003 of the directly fed figure at tt and ss. Sleep leakage is measured through it.
      - The header case and the header sweep in doc/studies/logic_nfet.rst, section "Sleep header". The row swing_through_header of signoff/sbl.toml holds extracted cells to it once the cascade bench exists.
    * - 4
