@@ -15,11 +15,12 @@ CELLS := $(SBL_CELLS) $(TWINS) $(PHYSICAL_CELLS)
 .PHONY: all views layout lef cdl update-views test signoff check clean
 .DELETE_ON_ERROR:
 
-all: views block
+all: views block cascade-load
 
 include tech/schematic.mk
 include tech/layout.mk
 include block/flow.mk
+include bench/cascade.mk
 include char/char.mk
 
 views: layout lef cdl liberty
@@ -37,7 +38,7 @@ update-views: lef cdl liberty
 test:
 	tclsh tests/all.tcl
 
-signoff: views block
+signoff: views block cascade-load
 	signoff run signoff/sbl.toml
 
 # each stage's wall time goes to build/stage_times.txt, which .ci/run prints
@@ -50,7 +51,7 @@ check:
 	@mkdir -p $(BUILD); rm -f $(BUILD)/stage_times.txt
 	$(call timed,layout,$(MAKE) --no-print-directory layout lef cdl)
 	$(call timed,liberty,$(MAKE) --no-print-directory liberty)
-	$(call timed,block,$(MAKE) --no-print-directory block block-nets)
+	$(call timed,block,$(MAKE) --no-print-directory block block-nets cascade-load)
 	$(call timed,tests,$(MAKE) --no-print-directory test)
 	$(call timed,signoff,signoff run signoff/sbl.toml)
 

@@ -6,7 +6,7 @@ CHAR_CORNERS := tt ss
 CHAR_LIBS := $(foreach corner,$(CHAR_CORNERS),build/lib/sbl_$(corner).lib)
 CHAR_NETLISTS := $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
 CHAR_SOURCES := $(filter-out char/specify.tcl,$(wildcard char/*.tcl)) bench/measure.tcl signoff/sbl.limits.toml \
-	$(foreach cell,$(CHAR_CELLS),lef/$(cell).lef)
+	bench/cascade.sp bench/cascade_body.sp bench/cascade_post.tcl $(foreach cell,$(CHAR_CELLS),lef/$(cell).lef)
 
 # empty means one run a core
 CHAR_JOBS ?=

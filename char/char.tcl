@@ -6,7 +6,7 @@ namespace eval char {
 }
 
 source [file join $char::root bench measure.tcl]
-foreach part {cells decks figures reduce run model liberty} {
+foreach part {cells decks figures reduce run model liberty cascade} {
     source [file join $char::root char $part.tcl]
 }
 
@@ -343,6 +343,11 @@ proc char::main {argv} {
                 $cell $netlist [cells::ports $netlist $name]]
             lappend decks [step_deck $corner_name $name 0 [expr {$decks::least_step * 1e-9}] 1]
         }
+        if {[llength [cascade_cells]] > 0} {
+            set netlists [lmap name [cascade::cells] {path [file join [dict get $options extracted] $name.spice]}]
+            lappend decks {*}[cascade::decks [dict get $corners $corner_name] $netlists \
+                [decks::model_line [dict get $corners $corner_name]]]
+        }
     }
     set result [runner::run $decks [dict get $options jobs]]
     record $result
@@ -358,11 +363,20 @@ proc char::main {argv} {
             set cell [dict get $setup cell]
             set figures [dict get $found $corner_name $name]
             set area [cells::area [path [file join [dict get $options lef] $name.lef]] $name]
-            lappend cells [model::cell $name $cell $area \
+            set modelled [model::cell $name $cell $area \
                 [reduce::capacitance $cell $figures] \
                 [reduce::leakage $cell $figures] \
                 [reduce::tables $cell $decks::slews $decks::loads $figures] \
                 [dict get $constraints $corner_name $name]]
+            if {$name in [cascade_cells]} {
+                set limits [cascade::max_capacitance $corner_name $name [fanout_capacitance $corner_name $name]]
+                set modelled [cascade::apply $modelled $limits]
+                lappend summary [cascade::summary $corner_name $name] [format \
+                    "%s %s max_capacitance: +%s fF passes, +%s fails; Y %.4g pF, Y_N %.4g pF" $corner_name $name \
+                    [dict get $limits step] [expr {[dict get $limits failed] eq "" ? "none" : [dict get $limits failed]}] \
+                    [dict get $limits Y] [dict get $limits Y_N]]
+            }
+            lappend cells $modelled
             lappend summary {*}[summary $corner_name $name]
         }
         set path [path [file join [dict get $options lib] sbl_$corner_name.lib]]
@@ -373,6 +387,23 @@ proc char::main {argv} {
     puts $channel [join $summary \n]
     close $channel
     puts [join $summary \n]
+}
+
+# the characterised cells that the cascade bench holds
+proc char::cascade_cells {} {
+    variable options
+    return [lmap name [dict get $options cells] {expr {$name in [cascade::cells] ? $name : [continue]}}]
+}
+
+# input capacitance (pF) of the twin that loads a cell's rails in the cascade
+proc char::fanout_capacitance {corner name} {
+    variable found
+    variable setups
+    set twin [cascade::twin $name]
+    if {![dict exists $found $corner $twin] || ![dict exists $setups $corner $twin]} {
+        error "max_capacitance of $name at $corner needs its twin $twin characterised in the same run"
+    }
+    return [reduce::capacitance [dict get $setups $corner $twin cell] [dict get $found $corner $twin]]
 }
 
 # steps, and each setup and hold with the greatest t that failed

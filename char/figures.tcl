@@ -4,8 +4,9 @@ namespace eval char::figures {
     # kind: low, high, whether each end is allowed, unit. A delay past one
     # period of the 500 MHz power-clock, or a leakage past 1 uW, is not a
     # figure of that kind: a gate with its clock high and data held draws
-    # about 100 uW. Swing is the measured output's share of the peak, and a
-    # level any node voltage that a probe prints.
+    # about 100 uW. Swing is the measured output's share of the peak, a
+    # level any node voltage that a probe prints, and a load the extra load
+    # a cascade deck ran with.
     variable ranges {
         delay       {0 2e-9 open open s}
         slew        {0 4e-9 open open s}
@@ -14,6 +15,7 @@ namespace eval char::figures {
         energy      {{} {} open open J}
         swing       {0.25 1.05 closed closed {of the peak}}
         level       {-0.5 2.5 closed closed V}
+        load        {0 100 closed closed fF}
     }
     variable most_errors 10
 }

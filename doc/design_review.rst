@@ -19,7 +19,7 @@ First review
      - With full-swing inputs held while the phase is high, an SBL gate is transparent, its high rail reaches only about 0.6 to 0.78 of the peak and PC draws a static current. While the phase is low one rail rests near VCC, and signoff feeds a port named VCC from vdd unless told otherwise.
      - high
      - The Liberty model is settled on sbl_buf_x2 with signoff's logic, liberty and arcs checks, first on the schematic and then on the extracted layout, with ``bias`` for VCC, output ``levels`` and ``legal`` dual-rail pairs. What the harness cannot express becomes a 'tool:' row with the cascade bench standing in.
-     - Not built yet: the characteriser and the Liberty model (signoff logic, liberty and arcs, listed in signoff/pending).
+     - signoff logic, liberty and arcs pass on the extracted sbl_buf_x2 pair at tt and ss with the model of doc/liberty_model.rst. Each later SBL cell is held to the same checks.
    * - R2
      - The first stage table could not form the second minimum, which is a choice among four values under three selects, fanned out a select in the stage that uses it, and lacked a third xor2 for the sign parity.
      - high
@@ -29,7 +29,7 @@ First review
      - A select rail driving eight mux2 carries about 15 to 35 fF, while the swing bench loads a cell with two fanouts and 2 fF, so the swing limit is never tested at the block's loads.
      - high
      - Each output pin carries max_capacitance from the largest load that meets the swing limit in the cascade bench at each corner. The swing row is also run at the block's largest load, and an OpenSTA report on the routed block fails any net above its driver's max_capacitance.
-     - The device study runs the cascade at 35 fF extra a rail at ss and -40 C (doc/studies/logic_nfet.rst). Not built yet: the cascade bench on extracted cells and the OpenSTA report.
+     - The characteriser steps the cascade bench's extra load and writes max_capacitance into lib/ at both corners, and the row swing_block_load runs the bench at the routed block's largest rail load (doc/benches.rst). Not built yet: the OpenSTA max_capacitance report on the routed block (library:block:max_capacitance in signoff/pending).
    * - R4
      - A block that uses only one twin of most functions cannot pass signoff's routed check, which needs every row cell.
      - high
@@ -39,7 +39,7 @@ First review
      - pdngen cannot draw horizontal met2 straps (met2 is vertical in the kit's LEF) and cannot connect met3 straps to met2 pins, so the power-clock nets would float as one island per row.
      - high
      - Every cell covers its three met2 tracks with full-width met3 joined by via2, as part of the pin. pdngen lays horizontal met3 straps over the covers, with two offsets per net for R0 and MX rows, and vertical met4 straps join the rows (doc/template.rst).
-     - Not built yet: pdngen and routing on a small block, and signoff routed LVS.
+     - signoff routed passes on the test chain of buffer twins, placed and routed by block/flow.tcl (doc/block_flow.rst).
    * - R6
      - The budgets cannot hold on two cores: signoff re-simulates every cell at every corner, and each planted fault re-simulates the library on one core.
      - high
@@ -49,7 +49,7 @@ First review
      - One deck for sbl_cmp4_x1 would set the characterisation time (16 data pins, up to 64 constraint tables).
      - high
      - Decks are split by pin group and run longest first, and constraint tables hold one value or two by two.
-     - Not built yet: per-deck times in the characterisation log.
+     - The characteriser prints each deck's time, and doc/liberty_model.rst gives the longest deck and the sum. The comparator's decks are timed when it is drawn.
    * - R8
      - The sleep study cannot tell the two NMOS types apart: in gated sleep the logic stage has no voltage across it, and ngspice's default gmin reads far more than the device leakage.
      - medium
@@ -59,12 +59,12 @@ First review
      - A single 100 pW limit at 125 C is missed by every cell, because the reverse-biased VPWR n-well junctions draw 100 to 250 pW there.
      - medium
      - The limit is 100 pW a cell at -40 C and 27 C and 2 nW at 125 C, with misses listed.
-     - Sleep decks at tt and ss, -40, 27 and 125 C in the study. Not built yet: the sleep bench on extracted cells.
+     - The sleep bench on the extracted cells at tt and ss, -40, 27 and 125 C (rows sleep_leakage and sleep_leakage_hot, doc/benches.rst).
    * - R10
      - The energy cross-check cannot catch a swapped sense or a factor of 2, because both integrations share the sign rule and the window.
      - medium
      - A linear capacitor in place of the cell gives supplied, returned and resistor energy in closed form, and both integrations must match it within 2%. A run with returned energy below 0 or above supplied fails.
-     - Not built yet: the capacitor case in the energy bench's tests.
+     - tests/energy.test runs bench/energy_cap.sp and holds both integrations to the closed form within 2%.
    * - R11
      - The swing margin of minimum buffers does not carry over to a five-device stack at ss and -40 C or to sbl_buf_x4 at its block load.
      - medium
@@ -103,7 +103,7 @@ Second review
    * - 3
      - The sleep header first specified, a pfet_01v8_hvt with its gate at VPWR asleep, cannot turn on when awake, because its gate can go no lower than 0 V and a source-gate voltage of 0.5 V is well below its threshold.
      - The schematic cascade at tt through that header, gate at 0 V, lets the VCC pin sag below 0 V and gives wrong values in three of four runs. The header is now an nfet_01v8 of W = 0.42 um and L = 0.15 um, gate at VPWR awake and VGND asleep, which keeps every swing within 0.003 of the directly fed figure at tt and ss. Sleep leakage is measured through it.
-     - The header case and the header sweep in doc/studies/logic_nfet.rst, section "Sleep header". The row swing_through_header of signoff/sbl.toml holds extracted cells to it once the cascade bench exists.
+     - The header case and the header sweep in doc/studies/logic_nfet.rst, section "Sleep header". The row swing_through_header of the specification holds the extracted cells to it, and the sleep bench measures leakage through the same header.
    * - 4
      - Signs are sampled half a cycle after the magnitudes, so inputs that change after the rise of PC mix two frames, and no input window is stated.
      - Every input of a frame must be stable from before PC rises until after the next PC_B rise. The block's gate-level test changes its inputs just outside that window.

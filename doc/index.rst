@@ -10,6 +10,8 @@ splitphase_boostlib is a subthreshold boost logic (SBL) standard-cell library fo
    template
    cells
    liberty_model
+   benches
+   comparison
    block
    block_flow
    studies/logic_nfet

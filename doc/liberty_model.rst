@@ -191,7 +191,7 @@ What the model leaves out
 * The rail that a falling phase leaves behind when the inputs are still at the spacer. It stays at 0.84 V at tt and 1.04 V at ss (the same runs), above the highest 0. The sequence brings the next value in as the phase falls, as a cascade does, so signoff never judges that state.
 * The shape of the phase. signoff and the characteriser drive PC with a straight ramp, while the cascade's PC is a sine, whose 20 to 80% slew at 500 MHz is 0.41 ns.
 * The energy drawn from the phase. The library's internal_power is the energy of the supplies VPWR and VCC, as signoff defines it (see Energy). The energy supplied and returned per cycle by PC comes from the cascade and energy benches.
-* max_capacitance, which comes from the cascade bench at each corner and which signoff does not simulate. It is written once that bench exists (library:bench:cascade).
+* Whether a load meets max_capacitance. signoff does not simulate max_capacitance, which comes from the cascade bench (see Maximum capacitance).
 * Constraints in signoff. With ``vectors`` signoff simulates no setup or hold, and notes this. They are the characteriser's own measurement (see What the characteriser measures), tests/char_check.test simulates them again, and the cascade bench shows whether a cascade meets them.
 
 Candidates
@@ -302,7 +302,7 @@ Every cell states each of its own figures, so no default is ever used, and a cel
 Cell and pin attributes
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The cell carries its area from the LEF (12.512 um2 for sbl_buf_x2, within 1% for signoff), the pg_pins, the ff group and the pins of Model, cell_leakage_power and three leakage_power groups. Y and Y_N carry no max_capacitance until the cascade bench gives it at each corner.
+The cell carries its area from the LEF (12.512 um2 for sbl_buf_x2, within 1% for signoff), the pg_pins, the ff group and the pins of Model, cell_leakage_power and three leakage_power groups. Y and Y_N carry max_capacitance (see Maximum capacitance).
 
 Stimulus common to every figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -391,6 +391,93 @@ signoff compares rise_power plus fall_power at the first slew and load with its 
 
 PC, A and A_N carry no internal_power. Under ``vectors`` signoff simulates the energy of no input, and the supply energy of a phase edge is already in the tables of Y and Y_N. A data rail draws the charge of its pin capacitance, which a power tool takes from the capacitance.
 
+Maximum capacitance
+~~~~~~~~~~~~~~~~~~~
+
+The max_capacitance of Y and Y_N at a corner is the total capacitance on the rail at which the cell still holds the swing limit of 0.90 in the cascade bench at that corner (doc/benches.rst, Cascade). The characteriser runs bench/cascade.sp, the deck of the cascade bench itself, with the extra load on each rail of the cells under test set to each of the steps 0, 2, 5, 10, 15, 20, 25, 30, 35, 45 and 60 fF. The largest passing step is the largest up to which every step gives a swing of at least 0.90 and no wrong value. max_capacitance is that step plus the load that the bench itself puts on the rail, 2 fF of wire and two inputs of the twin (A for Y, A_N for Y_N) at the capacitance that the same run measures. It is therefore the rail's whole load, wire and pins, as STA adds it up. A cell that fails at the step of 0 fF stops the characteriser, and no Liberty is written.
+
+.. list-table:: Swing against extra load (build/char/summary.txt, 2026-12-20)
+   :header-rows: 1
+
+   * - Extra load (fF)
+     - 0
+     - 2
+     - 5
+     - 10
+     - 15
+     - 20
+     - 25
+     - 30
+     - 35
+     - 45
+     - 60
+   * - sbl_buf_x2, tt
+     - 0.9925
+     - 0.9879
+     - 0.9783
+     - 0.9567
+     - 0.9324
+     - 0.9031
+     - 0.8713
+     - 0.8380
+     - 0.8031
+     - 0.7246
+     - 0.5627
+   * - sbl_buf_x2_pcb, tt
+     - 0.9925
+     - 0.9878
+     - 0.9782
+     - 0.9566
+     - 0.9322
+     - 0.9029
+     - 0.8710
+     - 0.8377
+     - 0.8027
+     - 0.7247
+     - 0.5630
+   * - sbl_buf_x2, ss
+     - 0.9661
+     - 0.9453
+     - 0.9079
+     - 0.8344
+     - 0.7520
+     - 0.6630
+     - 0.5593
+     - 0.4403
+     - 0.3267
+     - wrong
+     - wrong
+   * - sbl_buf_x2_pcb, ss
+     - 0.9656
+     - 0.9447
+     - 0.9072
+     - 0.8334
+     - 0.7511
+     - 0.6633
+     - 0.5604
+     - 0.4426
+     - 0.3293
+     - wrong
+     - wrong
+
+.. list-table:: max_capacitance
+   :header-rows: 1
+
+   * - Corner
+     - Largest passing step
+     - Bench load of Y and Y_N
+     - max_capacitance of Y and Y_N, both cells
+   * - tt
+     - 20 fF
+     - 5.46 to 5.49 fF
+     - 25.46 to 25.49 fF
+   * - ss
+     - 5 fF
+     - 5.29 to 5.32 fF
+     - 10.29 to 10.32 fF
+
+The largest passing steps equal those of the schematic buffer in the device study (20 fF at tt, 5 fF at ss). Above 5 fF the steps are 5 fF apart or more, so the figure can lie up to a step below the load at which the swing reaches 0.90, which the table puts at about 20.5 fF at tt and 5.5 fF at ss by linear interpolation. signoff checks no max_capacitance, and tests/char.test checks that every output of lib/sbl_tt.lib and lib/sbl_ss.lib carries its bench load plus one of the steps.
+
 Trial file
 ~~~~~~~~~~
 
@@ -412,7 +499,7 @@ char/char.tcl measures every figure above on build/extracted/CELL.spice at tt an
      - build/mag/CELL.mag, cdl/CELL.cdl
    * - liberty (build/lib/sbl_tt.lib and build/lib/sbl_ss.lib)
      - ``tclsh char/char.tcl -corners "tt ss" -cells "CELL ..."``
-     - the extracted netlists, char/\*.tcl but specify.tcl, bench/measure.tcl, signoff/sbl.limits.toml and lef/CELL.lef
+     - the extracted netlists, char/\*.tcl but specify.tcl, bench/measure.tcl, bench/cascade.sp, bench/cascade_body.sp, bench/cascade_post.tcl, signoff/sbl.limits.toml and lef/CELL.lef
    * - update-lib
      - copies build/lib/sbl_tt.lib and build/lib/sbl_ss.lib to lib/
      - liberty
@@ -448,6 +535,9 @@ Each deck is one ngspice run of one cell at one corner, in build/char/CORNER/CEL
    * - setup_RAIL_rN, hold_RAIL_rN
      - the probes of one round of a search, 11 in the first and 6 in each of three refinements
      - the settled step of load 0, then the round before
+   * - cascade/lL, in build/char/CORNER/cascade/lL
+     - the cascade deck of bench/cascade.sp with L fF of extra load, both cells under test at once (Maximum capacitance)
+     - at once, costed at 156 (its 19.5 cycles times its 8 gates), so that these longest decks start first
 
 The runner starts the waiting deck with the largest cost first, the cost being the number of steps it simulates, and adds the decks that follow from a finished deck to those waiting. A deck fails when ngspice ends with an error, stops before the deck's last line, prints an error or a failed measure, leaves out a figure or prints one that is no number or lies outside its range. A failed deck stops the run and no Liberty is written.
 
@@ -470,6 +560,8 @@ The runner starts the waiting deck with the largest cost first, the cost being t
      - 0.25 to 1.05
    * - level (a node voltage that a probe or walk prints)
      - -0.5 to 2.5 V
+   * - load (the extra load that a cascade deck ran with, which must also equal its step)
+     - 0 to 100 fF
 
 The steps settled at 2, 2, 2, 2.32 and 3.77 ns at tt and 2.47, 3.64, 5.66, 9.77 and 15.9 ns at ss for the five loads (build/char/summary.txt), in 7 step decks a cell at tt and 12 at ss. The largest delay at ss, 1.98 ns of the clear arc at 1 ns and 35 fF, lies inside the delay range.
 
@@ -495,6 +587,26 @@ Both runs below hold 150 decks for both cells at both corners, simulate 6613 ste
      - 84.2 s
 
 Under two cores the decks kept both busy for 98% of the wall time. The machine was shared with other runs at a load average of about 2.6.
+
+The 22 max_capacitance decks (11 steps at each corner) take 5 to 6 s each. With them the run holds 172 decks, and both runs below wrote the same bytes. build/char/times_cascade_3jobs.txt and times_cascade_2cores.txt keep their deck times. No run with eight at once was made, since these runs were limited to three ngspice runs at once on a machine shared with other benches (load average 2 to 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (2026-12-20)
+     - Longest deck
+     - Sum of deck times (max_capacitance decks)
+     - Wall time
+   * - ``make update-lib CHAR_JOBS=3``
+     - 5.95 s (ss/cascade/l45)
+     - 294 s (118 s)
+     - 102 s
+   * - ``taskset -c 0,1 tclsh char/char.tcl``
+     - 5.91 s (tt/cascade/l5)
+     - 244 s (107 s)
+     - 127 s
+
+The stage stays well within its budget of 8 minutes. With eight at once the 22 decks take about three rounds of 6 s beside the other decks, which by the sums above gives an estimated 35 to 45 s of wall time, against 22.9 s without them.
 
 Sign-off of the written library
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -158,6 +158,7 @@ library (sbl_ss) {
             direction : output ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
+            max_capacitance : 0.0103 ;
             function : "IQ" ;
             timing () {
                 related_pin : "PC" ;
@@ -224,6 +225,7 @@ library (sbl_ss) {
             direction : output ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
+            max_capacitance : 0.010318 ;
             function : "IQN" ;
             timing () {
                 related_pin : "PC" ;
@@ -399,6 +401,7 @@ library (sbl_ss) {
             direction : output ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
+            max_capacitance : 0.010287 ;
             function : "IQ" ;
             timing () {
                 related_pin : "PC_B" ;
@@ -465,6 +468,7 @@ library (sbl_ss) {
             direction : output ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
+            max_capacitance : 0.010306 ;
             function : "IQN" ;
             timing () {
                 related_pin : "PC_B" ;

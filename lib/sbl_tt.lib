@@ -158,6 +158,7 @@ library (sbl_tt) {
             direction : output ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
+            max_capacitance : 0.02547 ;
             function : "IQ" ;
             timing () {
                 related_pin : "PC" ;
@@ -224,6 +225,7 @@ library (sbl_tt) {
             direction : output ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
+            max_capacitance : 0.025486 ;
             function : "IQN" ;
             timing () {
                 related_pin : "PC" ;
@@ -399,6 +401,7 @@ library (sbl_tt) {
             direction : output ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
+            max_capacitance : 0.025457 ;
             function : "IQ" ;
             timing () {
                 related_pin : "PC_B" ;
@@ -465,6 +468,7 @@ library (sbl_tt) {
             direction : output ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
+            max_capacitance : 0.025474 ;
             function : "IQN" ;
             timing () {
                 related_pin : "PC_B" ;
