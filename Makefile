@@ -51,7 +51,7 @@ check:
 	@mkdir -p $(BUILD); rm -f $(BUILD)/stage_times.txt
 	$(call timed,layout,$(MAKE) --no-print-directory layout lef cdl)
 	$(call timed,liberty,$(MAKE) --no-print-directory liberty)
-	$(call timed,block,$(MAKE) --no-print-directory block block-nets cascade-load)
+	$(call timed,block,$(MAKE) --no-print-directory block cascade-load)
 	$(call timed,tests,$(MAKE) --no-print-directory test)
 	$(call timed,signoff,signoff run signoff/sbl.toml)
 

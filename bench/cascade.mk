@@ -14,7 +14,7 @@ $(CASCADE_SPICE): $(BLOCK_GDS) bench/cascade_extract.tcl tech/magicrc
 	mkdir -p $(CASCADE_DIR)
 	$(BLOCK_MAGIC) bench/cascade_extract.tcl $(BLOCK_GDS) $(CASCADE_DIR) </dev/null $(call block_log,cap/extract)
 
-$(CASCADE_LOAD): $(CASCADE_SPICE) bench/cascade_block_load.tcl block/nets.tcl $(wildcard char/*.tcl) \
+$(CASCADE_LOAD): $(CASCADE_SPICE) bench/cascade_block_load.tcl bench/netlist.tcl $(wildcard char/*.tcl) \
 		lib/sbl_tt.lib lib/sbl_ss.lib signoff/sbl.limits.toml
 	tclsh bench/cascade_block_load.tcl $(CASCADE_SPICE) $@ $(call block_log,cap/load)
 	head -n 3 $@

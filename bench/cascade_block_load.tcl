@@ -3,7 +3,7 @@
 
 namespace eval block_load [list variable root [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $block_load::root char char.tcl]
-source [file join $block_load::root block nets.tcl]
+source [file join $block_load::root bench netlist.tcl]
 
 namespace eval block_load {
     variable options [dict create lib lib/sbl_{corner}.lib limits signoff/sbl.limits.toml]
@@ -35,7 +35,7 @@ proc block_load::farads {text} {
 proc block_load::capacitors {text top} {
     set found [list]
     set inside 0
-    foreach statement [nets::statements $text] {
+    foreach statement [netlist::statements $text] {
         lassign $statement number line
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
@@ -165,13 +165,13 @@ proc block_load::describe {row} {
 
 proc block_load::read_netlist {path} {
     set text [char::cells::read_text $path]
-    set subckts [nets::parse_netlist $text]
-    set top [nets::top $subckts]
+    set subckts [netlist::parse_netlist $text]
+    set top [netlist::top $subckts]
     set capacitors [capacitors $text $top]
     if {[llength $capacitors] == 0} {
         error "$path: $top holds no capacitor, so it was extracted without capacitance"
     }
-    return [dict create top $top instances [nets::instances $subckts $top] wires [wire $capacitors]]
+    return [dict create top $top instances [netlist::instances $subckts $top] wires [wire $capacitors]]
 }
 
 proc block_load::main {argv} {

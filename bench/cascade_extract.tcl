@@ -24,7 +24,7 @@ proc extract_capacitance {arguments} {
     load $top
     select top cell
 
-    # as in block/extract.tcl, so that a split net is not merged by name
+    # so that a split net is not merged by name
     extract unique
     extract do capacitance
     extract do coupling

@@ -212,23 +212,6 @@ proc flow::power_grid {} {
     pdngen
 }
 
-# instance, row, orientation and master of every cell, for block/nets.tcl
-proc flow::write_rows {path} {
-    set bottoms [lmap row [rows] {lindex [$row getOrigin] 1}]
-    set lines {}
-    foreach inst [[ord::get_db_block] getInsts] {
-        set index [lsearch -exact $bottoms [lindex [$inst getLocation] 1]]
-        if {$index < 0} {
-            fail "[$inst getName] is not on a row"
-        }
-        lappend lines [format "%s %d %s %s" [$inst getName] $index [$inst getOrient] [[$inst getMaster] getName]]
-    }
-    set channel [open $path w]
-    puts $channel "# written by block/flow.tcl: instance row orientation master"
-    puts $channel [join [lsort $lines] "\n"]
-    close $channel
-}
-
 proc flow::main {} {
     variable netlist
     variable out_dir
@@ -275,7 +258,6 @@ proc flow::main {} {
     check_placement -verbose
     write_def [file join $out_dir $top.def]
     write_db [file join $out_dir $top.odb]
-    write_rows [file join $out_dir $top.rows]
 }
 
 flow::main

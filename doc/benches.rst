@@ -144,6 +144,32 @@ Sleep header
 
 In cascade_header.sp the VCC pin of each cell under test is fed from the 0.5 V supply through the sleep header of doc/operation.rst, an nfet_01v8 of W = 0.42 um and L = 0.15 um with its drain on the supply, its source on the pin, its gate at VPWR and its body at VGND. Its drain and source have 0.29 um of diffusion beside the gate (0.1218 um2 and 1.42 um), as in the device study. The driver and the fanouts keep the ideal VCC. Over the measured cycles the pin averaged 0.501 V at tt and 0.495 V at ss and dipped to 0.385 V and 0.339 V (``signoff sim build/scratch_cascade/sbl_cascade.toml cascade_header``, 2026-12-20).
 
+Source-only supply
+~~~~~~~~~~~~~~~~~~
+
+cascade_source_only is the reported case of design review R16. The two headers of cascade_header are fed from a node vcc_supply that a regulator holds at 0.5 V only from below. The regulator is a current source of max(vcc - v(vcc_supply), 0) A/V into the node, so it sources up to 1 S times the droop and never sinks. Charge that the cells under test return to VCC has no way out but the cells themselves, and the deck measures the mean, highest and least level of vcc_supply from 6 ns to 38 ns. The driver and the fanouts keep the ideal VCC. Its rows in signoff/sbl.toml are stretch rows and gate nothing, since the library specifies a VCC supply that sources and sinks (doc/operation.rst).
+
+.. list-table:: ``signoff sim signoff/sbl.toml cascade_source_only``, 2026-12-20
+   :header-rows: 1
+
+   * - Corner
+     - Mean of vcc_supply
+     - Highest
+     - Least
+     - Swing, sbl_buf_x2 and sbl_buf_x2_pcb
+   * - tt
+     - 0.673 V
+     - 0.953 V
+     - 0.500 V
+     - 0.9937 to 0.9938
+   * - ss
+     - 0.558 V
+     - 0.678 V
+     - 0.500 V
+     - 0.9638 to 0.9642
+
+At both corners the two buffers return more charge to VCC than they draw, and the node rises well above the highest 0 of the output levels (0.6 V). The swing itself still holds, because a high VCC raises the spacer rail rather than the high one. A static cell that reads a rail resting there sees an input near its trip point, which is the hazard that the sourcing and sinking supply avoids.
+
 Block load
 ~~~~~~~~~~
 
@@ -162,7 +188,7 @@ cascade_load adds to each rail of the cells under test the largest load that the
      - ``tclsh bench/cascade_block_load.tcl build/block/cap/sbl_chain.spice build/block/cap/cascade_load.param``
      - cascade_load.param, load.log
 
-The extraction is that of block/extract.tcl with area, perimeter and coupling capacitance and every capacitor kept (``ext2spice cthresh 0``), hierarchical, so that the cells' own parasitics stay in their netlists and the top cell holds those of the routing. The load of a rail is the capacitance of every capacitor of the top cell that touches its net, coupling counted as if to ground, plus the capacitance from lib/sbl_CORNER.lib of every input pin on the net. The bench already gives the rail 2 fF and two inputs of the twin (A for Y, A_N for Y_N) at that corner, so the extra load is the rest, and 0 where the rest is negative. The file holds the largest extra load of each corner in fF. signoff names no corner in a deck, so the deck takes the corner's figure by its vdd. Any other vdd gives -1 fF, which the post script refuses, and the script fails when two corners share a vdd.
+The extraction runs ``extract unique`` first, so that pieces of a net that carry the same label are not merged, and keeps area, perimeter and coupling capacitance and every capacitor (``ext2spice cthresh 0``), hierarchical, so that the cells' own parasitics stay in their netlists and the top cell holds those of the routing. The load of a rail is the capacitance of every capacitor of the top cell that touches its net, coupling counted as if to ground, plus the capacitance from lib/sbl_CORNER.lib of every input pin on the net. The bench already gives the rail 2 fF and two inputs of the twin (A for Y, A_N for Y_N) at that corner, so the extra load is the rest, and 0 where the rest is negative. The file holds the largest extra load of each corner in fF. signoff names no corner in a deck, so the deck takes the corner's figure by its vdd. Any other vdd gives -1 fF, which the post script refuses, and the script fails when two corners share a vdd.
 
 In the test chain each buffer drives one input, and every rail stays below the bench's own load.
 

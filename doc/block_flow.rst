@@ -3,7 +3,7 @@ Block flow
 
 A block of the library is placed and routed by OpenROAD on sbl16t rows and written to GDS by Magic from the routed DEF and the cells' own layouts. The power grid carries five nets. VPWR and VGND run on the met1 rails of the rows, PC, PC_B and VCC on met3 straps laid over the met3 covers of the cells' tracks, and vertical met4 straps join the rows for all five. Until the min and second-min finder exists, the flow runs on the test block sbl_chain, a chain of 40 sbl_buf_x2 and sbl_buf_x2_pcb on alternating phases that also holds one instance of every other row cell (block/chain.tcl).
 
-Every figure on this page comes from ``make block block-nets``, run on 2026-12-20 with OpenROAD 26Q2 and Magic 8.3.629, unless its paragraph names another run. The flow runs OpenROAD on one thread and gave the same DEF on three runs.
+Every figure on this page comes from ``make block``, run on 2026-12-20 with OpenROAD 26Q2 and Magic 8.3.629, unless its paragraph names another run. The flow runs OpenROAD on one thread and gave the same DEF on three runs.
 
 Steps
 -----
@@ -21,26 +21,14 @@ Steps
      - chain.log
    * - Place and route
      - ``openroad -exit -no_init block/flow.tcl``
-     - placed.odb, sbl_chain.def, sbl_chain.odb, sbl_chain.rows, drc.rpt and drc.rpt-N.rpt
+     - placed.odb, sbl_chain.def, sbl_chain.odb, drc.rpt and drc.rpt-N.rpt
      - flow.log
    * - GDS
      - ``magic -dnull -noconsole -rcfile tech/magicrc block/gds.tcl -mag build/mag build/block/sbl_chain.def build/block/sbl_chain.gds``
      - sbl_chain.gds
      - gds.log
-   * - Extraction
-     - ``magic -dnull -noconsole -rcfile tech/magicrc block/extract.tcl build/block/sbl_chain.gds build/block/extract``
-     - extract/sbl_chain.spice
-     - extract.log
-   * - Track nets
-     - ``tclsh block/nets.tcl build/block/extract/sbl_chain.spice build/block/sbl_chain.rows``
-     -
-     - nets.log
-   * - Routing figures
-     - ``tclsh block/tracks.tcl build/block/sbl_chain.def``
-     -
-     - tracks.log
 
-``make block`` runs the first three steps and ``make block-nets`` the last three. block/flow.tcl takes its netlist from BLOCK_NETLIST and writes to BLOCK_DIR, which default to build/block/sbl_chain.v and build/block. It stops with a message naming the file before OpenROAD reads anything when the kit's technology LEF, tech/sbl16t.lef, the netlist, the LEF of a cell that the netlist uses, or the layout in build/mag of any row cell is missing. block/gds.tcl stops in the same way when the layout of a placed cell is missing. It loads each layout by its file name before reading the DEF, so that no other copy on Magic's search path and no LEF abstract stands in for it, and it reads the kit's technology LEF for the rules of the vias that pdngen generates.
+``make block`` runs the three steps. block/flow.tcl takes its netlist from BLOCK_NETLIST and writes to BLOCK_DIR, which default to build/block/sbl_chain.v and build/block. It stops with a message naming the file before OpenROAD reads anything when the kit's technology LEF, tech/sbl16t.lef, the netlist, the LEF of a cell that the netlist uses, or the layout in build/mag of any row cell is missing. block/gds.tcl stops in the same way when the layout of a placed cell is missing. It loads each layout by its file name before reading the DEF, so that no other copy on Magic's search path and no LEF abstract stands in for it, and it reads the kit's technology LEF for the rules of the vias that pdngen generates.
 
 From an empty build/block, the netlist, place and route, and GDS steps took 7.7 s together on the 8-core build machine and 8.0 s under ``taskset -c 0,1`` (``time make block``, 2026-12-20). OpenROAD takes about 6.6 to 7.0 s of that and Magic about 1.1 to 1.3 s.
 
@@ -212,7 +200,7 @@ The detailed router still tries met2 across a track while it searches. Its first
      - 0
      - 0
 
-block/tracks.tcl reads the routed DEF and fails when a met2 signal wire touches a track of a row. In the routed block the longest vertical met2 wire over the rows is 1.36 um and none touches a track. One met2 wire runs vertically in the left margin, beside the rows.
+The met2 wiring was read once from the routed DEF of this run, by block/tracks.tcl of commit a133c53, which was later removed because signoff's routed check judges the routed block. The longest vertical met2 wire over the rows was 1.36 um and none touched a track. One met2 wire runs vertically in the left margin, beside the rows.
 
 Global routing reported this congestion (the final congestion report in flow.log). It found no overflow, so it wrote no congestion.rpt.
 
@@ -255,7 +243,7 @@ Detailed routing ended with no violation. The routed signal wiring is 287 um of 
 Checks on the routed block
 --------------------------
 
-block/nets.tcl reads the extracted netlist and the rows file that block/flow.tcl writes. For each of PC, PC_B and VCC it requires that a node of that name exists, that no second node carries its label, that the pin of every cell in the netlist is on it, and that every row holds at least one such cell. Magic leaves cells with no device (fill and taps) out of its hierarchical netlist, so a row is judged by its logic cells, and a row that holds none fails. The extraction runs ``extract unique`` first, because Magic otherwise merges separate pieces that carry the same label. In the test block, PC, PC_B and VCC are each one net that reaches the 40 buffers in all 6 rows.
+signoff's routed check runs DRC and LVS on the block's GDS against the block's netlist, in which PC, PC_B and VCC are each one net. The project keeps no check of its own on the routed block's nets.
 
 signoff's routed check (``signoff run build/scratch_flow/sbl_flow.toml --only routed``, a copy of signoff/sbl.toml with a [routed] table naming build/block/sbl_chain.odb and build/block/sbl_chain.gds, signoff 1.6c, 2026-12-20) passed all of its items.
 

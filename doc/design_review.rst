@@ -1,7 +1,7 @@
 Design review
 =============
 
-The library's architecture was reviewed before any cell was drawn, and a second set of cases was read from the architecture and its specification later. Each finding is kept here with the part of the library that answers it and the test or run that covers it. A row whose test does not exist yet names the part that will carry it, and that part stands in signoff/pending until it is built.
+The library's architecture was reviewed before any cell was drawn, a second set of cases was read from the architecture and its specification later, and its next phase was reviewed once the buffer pair was built. Each finding is kept here with the part of the library that answers it and the test or run that covers it. A row whose test does not exist yet names the part that will carry it, and that part stands in signoff/pending until it is built.
 
 First review
 ------------
@@ -108,3 +108,38 @@ Second review
      - Signs are sampled half a cycle after the magnitudes, so inputs that change after the rise of PC mix two frames, and no input window is stated.
      - Every input of a frame must be stable from before PC rises until after the next PC_B rise. The block's gate-level test changes its inputs just outside that window.
      - Not built yet: the block and its gate-level test.
+
+Next-phase review
+-----------------
+
+After the template, the buffer pair, the routed test chain and the Liberty model existed, the architecture's next phase was read again against the built library, with short cascade decks at the device study's sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Answer in the library
+     - Test or run
+   * - R14
+     - A comparator input rail is heavy. An sbl_mux2_x1 output with a 1 um boost PMOS that drives two sbl_cmp4_x1 input rails and a buffer holds only 0.899 of the peak at ss and -40 C with 2 fF of wire, and 0.860 with 5 fF. An sbl_in_x1 output that drives one comparator and a buffer holds 0.912 with 5 fF.
+     - high
+     - Every driver is sized for its load in the block. sbl_in_x1 and sbl_mux2_x1 are sized in the cascade bench at their block loads, or the operand is formed twice so that each output feeds one comparator.
+     - Not built yet: the cells that drive sbl_cmp4_x1, their swing_block_load rows, and the OpenSTA max_capacitance report on the routed block (library:review:R14 and library:block:max_capacitance in signoff/pending).
+   * - R15
+     - The six central cells cannot route in the min and second-min block before the other cells exist, since that block also needs sbl_mux2_x1, the sbl_ao21_x1 twins and sbl_buf_x4.
+     - medium
+     - The central cells route in the test block first, sbl_cmp4_x1 is drawn before the gates that drive it, and the min and second-min block follows the remaining cells.
+     - signoff routed on the test block as each central cell joins it. Not built yet: the central cells after the buffer pair (library:review:R15).
+   * - R16
+     - VCC must sink current. With held data a cascade returns net charge to VCC at tt, and a supply that can only source lets VCC climb until a spacer rail rests above the highest 0 of the output levels. A header per row has no place, because every row cell carries the same VCC track.
+     - medium
+     - VCC is specified as a supply that sources and sinks (doc/operation.rst). A block has one nfet header outside its rows, sized from its VCC current in both directions. sbl_out_x1 keeps its set and reset off with an input at VCC plus 0.1 V.
+     - The reported bench cascade_source_only, whose supply only sources, reaches a mean of 0.673 V and a peak of 0.953 V at tt and 0.558 V and 0.678 V at ss (doc/benches.rst, section Source-only supply). Not built yet: the block's header and its VCC current at tt and ss, and the sbl_out_x1 bench (library:review:R16).
+   * - R17
+     - A twin generator that moves only the boost strap's via would put both the boost and the gating of sbl_in_x1 on one track, which is the transparent case of R1 again, and the other track would no longer be a pass-through in Liberty.
+     - medium
+     - The twin generator exchanges every connection to the two tracks. The gating track of sbl_in_x1 is declared in Liberty with its capacitance and counted on its own phase in the balance check.
+     - Not built yet: the twin generator's test on a cell that taps both tracks and the LVS of sbl_in_x1_pcb (library:review:R17).

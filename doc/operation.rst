@@ -40,6 +40,8 @@ Operating point
 
 Sleep leakage is also measured at -40, 27 and 125 C at both corners. In sleep PC and PC_B are parked at 0 V, every input is at 0 V and VCC is gated, while VPWR stays on because it biases the n-wells and feeds the static cells. VCC is gated by an nfet_01v8 header (W = 0.42 um, L = 0.15 um) between the 0.5 V supply and the cell's VCC pin, with its gate at VPWR while awake and at VGND asleep. A pfet_01v8_hvt header cannot be used, because with its source at 0.5 V its gate can go no lower than 0 V, far short of its threshold (doc/studies/logic_nfet.rst, section "Sleep header"). In standby PC and PC_B are parked at 0 V and VCC stays at 0.5 V.
 
+VCC must both source and sink current. With the data held, the rail that a falling phase leaves near 0.8 V discharges into VCC through the pull-up network, so a cascade can return net charge to VCC. A supply that can only source then lets VCC climb above the highest 0 of the output levels (VCC plus 0.1 V). The bench cascade_source_only shows this on the extracted buffer pair (doc/benches.rst, section Source-only supply). The header of a block sits outside the rows, one for the block, and is sized from the block's VCC current in both directions.
+
 Phase twins
 -----------
 

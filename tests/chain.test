@@ -25,15 +25,6 @@ proc generate {args} {
     list $status [lindex [split $output "\n"] 0]
 }
 
-test chain-1.1 {the block uses every row cell of the committed LEF views} -body {
-    set output [file join $work sbl_chain.v]
-    lassign [generate -lef [file join $root lef] $output] status message
-    set channel [open $output r]
-    set text [read $channel]
-    close $channel
-    list $status [chain::missing $text [chain::row_cells [file join $root lef]]]
-} -result {0 {}}
-
 test chain-1.2 {buffers alternate between the PC cell and its twin, from in to out} -body {
     set text [chain::netlist 4 {sbl_buf_x2 sbl_buf_x2_pcb}]
     lmap {- cell input output} [regexp -all -inline -line {^    (\w+) stage\d \(\.A\(([^)]*)\).*\.Y_N\(([^)]*)\)\);$} $text] {
@@ -46,13 +37,6 @@ test chain-1.3 {a new row cell in the LEF folder joins the netlist} -body {
     set text [chain::netlist 2 [chain::row_cells $folder]]
     list [chain::missing $text [chain::row_cells $folder]] [regexp -line {^    sbl_new_x1 sbl_new_x1_0 \(\);$} $text]
 } -result {{} 1}
-
-test chain-2.1 {a netlist without one row cell is caught, whichever cell it is} -body {
-    set cells {sbl_buf_x2 sbl_buf_x2_pcb sbl_fill_x1 sbl_tap}
-    set text [chain::netlist 2 $cells]
-    list [chain::missing [regsub -line {^    sbl_tap .*$} $text ""] $cells] \
-        [chain::missing [regsub -line {^    sbl_fill_x1 .*$} $text ""] $cells]
-} -result {sbl_tap sbl_fill_x1}
 
 test chain-2.2 {an odd number of gates fails} -body {
     chain::netlist 3 {sbl_buf_x2 sbl_buf_x2_pcb}

@@ -240,19 +240,43 @@ test check-1.2 {no data pin is constrained to another edge} -body {
     lsort -unique $types
 } -result {hold_falling setup_rising}
 
-set outcomes [outcomes]
+# every deck is simulated by the first check-2 test that runs, and the
+# outcomes, or the error, are kept for the others
+unset -nocomplain simulated
 
-dict for {deck cases} $outcomes {
-    dict for {tag outcome} $cases {
-        lassign $outcome passes did offset
-        if {[string match setup_* $tag]} {
-            set verb [expr {$passes ? "captures" : "does not capture"}]
-        } else {
-            set verb [expr {$passes ? "holds" : "does not hold"}]
+proc outcome {deck tag} {
+    global simulated
+    if {![info exists simulated]} {
+        set status [catch {outcomes} result options]
+        set simulated [list $status $result $options]
+    }
+    lassign $simulated status result options
+    if {$status} {
+        return -code error -errorinfo [dict get $options -errorinfo] $result
+    }
+    return [lindex [dict get $result $deck $tag] 1]
+}
+
+set percent [expr {round($margin * 100)}]
+foreach corner {tt ss} {
+    foreach name {sbl_buf_x2 sbl_buf_x2_pcb} {
+        foreach rail {A A_N} {
+            foreach kind {setup hold} {
+                foreach side {safe unsafe} {
+                    set deck $corner/$name
+                    set tag [string tolower ${kind}_${rail}_$side]
+                    set passes [expr {$side eq "safe"}]
+                    if {$kind eq "setup"} {
+                        set verb [expr {$passes ? "captures" : "does not capture"}]
+                    } else {
+                        set verb [expr {$passes ? "holds" : "does not hold"}]
+                    }
+                    test check-2.$deck.$tag "$deck $tag: the rail $percent% to the $side side of its $kind time $verb" -body {
+                        outcome $deck $tag
+                    } -result $passes
+                }
+            }
         }
-        test check-2.$deck.$tag "$deck $tag: the rail at $offset ns $verb" -body {
-            lindex $outcome 1
-        } -result $passes
     }
 }
 

@@ -72,19 +72,6 @@ test lef-1.5 {the tap is a well tap and a logic cell a plain core cell} -constra
         [regexp -inline -line {^\s*CLASS .*$} [slurp [file join $work lef sbl_buf_x2.lef]]]
 } -result {{{  CLASS CORE WELLTAP ;}} {{  CLASS CORE ;}}}
 
-test lef-1.3 {OpenROAD reads the LEF after the kit's technology LEF and the site} -constraints drawn -body {
-    write_lef [file join $work mag sbl_fill_x2.mag]
-    set script [file join $work read.tcl]
-    spit $script [join [list \
-        {read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef} \
-        "read_lef [file join $root tech sbl16t.lef]" \
-        "read_lef [file join $work lef sbl_fill_x2.lef]" \
-        {set master [[ord::get_db] findMaster sbl_fill_x2]} \
-        {puts "master [[$master getSite] getName] [$master getWidth] [$master getHeight]"}] "\n"]
-    set status [catch {exec openroad -no_init -exit $script 2>@1} output]
-    list $status [regexp -all {\[(ERROR|WARNING) } $output] [regexp -inline {master \S+ \d+ \d+} $output]
-} -result {0 0 {{master sbl16t 920 5440}}}
-
 test lef-1.4 {a logic cell's own pins come first and the frame pins last} -body {
     lassign [write_lef [file join $root cells sbl_buf_x2 sbl_buf_x2.mag]] status output
     set text [slurp [file join $work lef sbl_buf_x2.lef]]

@@ -29,6 +29,40 @@ proc ngspice_run {deck} {
 set three_windows {{0.25 0.75 1} {1.25 1.75 0} {2.25 2.75 1}}
 set two_windows {{0.25 0.75 1} {1.25 1.75 0}}
 
+# span statistics: a waveform of ten samples, 0.1 apart, whose mean and least
+# are known by hand; the window 0.2 to 0.6 holds 0.50 0.30 0.40 0.20 0.60
+
+proc span_table {values} {
+    set rows [list]
+    set time 0.0
+    foreach value $values {
+        lappend rows [list [format %.1f $time] $value]
+        set time [expr {$time + 0.1}]
+    }
+    return [dict create names {time v(vcc)} rows $rows]
+}
+
+test span-hand {mean and least of the samples inside a window, ends included} -body {
+    set stats [measure::span_stats [span_table {0.9 0.9 0.5 0.3 0.4 0.2 0.6 0.9 0.9 0.9}] v(vcc) 0.2 0.6]
+    list [format %.4f [dict get $stats mean]] [dict get $stats least]
+} -result {0.4000 0.2}
+
+test span-least-first {the least value first in the window} -body {
+    dict get [measure::span_stats [span_table {0.9 0.9 0.1 0.3 0.4 0.2 0.6 0.9}] v(vcc) 0.2 0.6] least
+} -result 0.1
+
+test span-least-last {the least value last in the window} -body {
+    dict get [measure::span_stats [span_table {0.9 0.9 0.5 0.3 0.4 0.2 0.1 0.9}] v(vcc) 0.2 0.6] least
+} -result 0.1
+
+test span-empty {a window that holds no sample fails} -body {
+    measure::span_stats [span_table {0.5 0.4 0.3}] v(vcc) 0.25 0.28
+} -returnCodes error -result {no samples of v(vcc) between 0.25 and 0.28}
+
+test span-no-column {a column the table lacks fails} -body {
+    measure::span_stats [span_table {0.5 0.4 0.3}] v(vpwr) 0.0 0.2
+} -returnCodes error -result {no column v(vpwr)}
+
 # swing reducer
 
 test swing-lowest-first {lowest cycle first} -body {

@@ -165,6 +165,15 @@ test decision-sleep {sleep more than 10% apart decides} -setup {
     lindex [study::decision] end
 } -result {chosen: nfet}
 
+test decision-sleep-lvt {sleep more than 10% apart with lvt lower decides for lvt} -setup {
+    set study::results [dict create]
+    set study::failures [list]
+} -body {
+    fill_leakage 1.11e-11 1.00e-11 2e-11 9e-11
+    fill_block_load 0.92 0.93
+    lindex [study::decision] end
+} -result {chosen: lvt}
+
 test decision-swing {lower standby type misses the swing limit, the other holds} -setup {
     set study::results [dict create]
     set study::failures [list]

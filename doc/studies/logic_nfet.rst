@@ -266,8 +266,10 @@ Header W  Gate    Type  tt VCC mean V  tt swing  ss VCC mean V  ss swing
 ========  ======  ====  =============  ========  =============  ========
 
 The smallest width, 0.42 um with L = 0.15 um, holds every swing within 0.003
-of the directly fed figure and is used. It is sized for one cell, and a
-header shared by a row of cells must be sized for their combined current.
+of the directly fed figure and is used in the cell benches. It is sized for
+one cell. A block has a single header outside its rows, because every row
+cell carries the same VCC track, and that header is sized from the block's
+own VCC current in both directions and the capacitance of its VCC net.
 
 Leakage
 -------
