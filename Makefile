@@ -7,7 +7,7 @@ endif
 SHELL := /bin/bash
 BUILD := build
 
-SBL_CELLS := sbl_buf_x2
+SBL_CELLS := sbl_buf_x2 sbl_and2_x1 sbl_xor2_x1
 TWINS := $(addsuffix _pcb,$(SBL_CELLS))
 PHYSICAL_CELLS := sbl_tap sbl_fill_x1 sbl_fill_x2 sbl_fill_x4 sbl_fill_x8
 CELLS := $(SBL_CELLS) $(TWINS) $(PHYSICAL_CELLS)
@@ -15,7 +15,7 @@ CELLS := $(SBL_CELLS) $(TWINS) $(PHYSICAL_CELLS)
 .PHONY: all views layout lef cdl update-views test signoff check clean
 .DELETE_ON_ERROR:
 
-all: views block cascade-load
+all: views block cascade-load compare-plain
 
 include tech/schematic.mk
 include tech/layout.mk
@@ -38,7 +38,7 @@ update-views: lef cdl liberty
 test:
 	tclsh tests/all.tcl
 
-signoff: views block cascade-load
+signoff: views block cascade-load compare-plain
 	signoff run signoff/sbl.toml
 
 # each stage's wall time goes to build/stage_times.txt, which .ci/run prints
@@ -51,7 +51,7 @@ check:
 	@mkdir -p $(BUILD); rm -f $(BUILD)/stage_times.txt
 	$(call timed,layout,$(MAKE) --no-print-directory layout lef cdl)
 	$(call timed,liberty,$(MAKE) --no-print-directory liberty)
-	$(call timed,block,$(MAKE) --no-print-directory block cascade-load)
+	$(call timed,block,$(MAKE) --no-print-directory block cascade-load compare-plain)
 	$(call timed,tests,$(MAKE) --no-print-directory test)
 	$(call timed,signoff,signoff run signoff/sbl.toml)
 

@@ -4,19 +4,14 @@
 namespace eval block_load [list variable root [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $block_load::root char char.tcl]
 source [file join $block_load::root bench netlist.tcl]
+source [file join $block_load::root bench cascade_cells.tcl]
 
 namespace eval block_load {
     variable options [dict create lib lib/sbl_{corner}.lib limits signoff/sbl.limits.toml]
 
-    # the cells whose rails are judged, each with the twin that drives and
-    # loads it in the cascade bench, and the input each rail drives there
-    variable twins {sbl_buf_x2 sbl_buf_x2_pcb sbl_buf_x2_pcb sbl_buf_x2}
-    variable inputs {Y A Y_N A_N}
-
-    # load the bench gives every rail of a cell under test: its wire (fF)
-    # and this many fanouts
+    # load the bench gives every rail of a cell under test besides the
+    # fanout pins of bench/cascade_cells.tcl: its wire (fF)
     variable bench_wire 2.0
-    variable bench_fanouts 2
 
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
 }
@@ -93,21 +88,18 @@ proc block_load::pins {path} {
     return $found
 }
 
-# every rail of a judged cell with its wire, its pins and the extra load
+# every rail of an SBL cell with its wire, its pins and the extra load
 # beyond the bench's own, largest first
 proc block_load::rails {instances wires pins} {
-    variable twins
-    variable inputs
     variable bench_wire
-    variable bench_fanouts
     set rows [list]
     dict for {name instance} $instances {
         set cell [dict get $instance cell]
-        if {![dict exists $twins $cell]} {
+        if {$cell ni [cascade_cells::cells]} {
             continue
         }
-        set twin [dict get $twins $cell]
-        dict for {output input} $inputs {
+        set twin [cascade_cells::twin $cell]
+        dict for {output inputs} [cascade_cells::fanout_pins $cell] {
             set net [dict get $instance pins $output]
             if {![dict exists $wires $net]} {
                 error "$name $output: net $net has no capacitance"
@@ -129,10 +121,13 @@ proc block_load::rails {instances wires pins} {
                     }
                 }
             }
-            if {![dict exists $pins $twin $input capacitance]} {
-                error "no pin $input of $twin in the Liberty"
+            set bench $bench_wire
+            foreach input $inputs {
+                if {![dict exists $pins $twin $input capacitance]} {
+                    error "no pin $input of $twin in the Liberty"
+                }
+                set bench [expr {$bench + [dict get $pins $twin $input capacitance]}]
             }
-            set bench [expr {$bench_wire + $bench_fanouts * [dict get $pins $twin $input capacitance]}]
             set wire [dict get $wires $net]
             set total [expr {$wire + $on_net}]
             lappend rows [dict create instance $name cell $cell output $output net $net wire $wire \
@@ -140,9 +135,24 @@ proc block_load::rails {instances wires pins} {
         }
     }
     if {[llength $rows] == 0} {
-        error "no instance of [join [dict keys $twins] { or }]"
+        error "no instance of any SBL cell of bench/cascade_cells.tcl"
     }
     return [lsort -decreasing -command block_load::compare $rows]
+}
+
+# the largest row of each SBL cell, or none for a cell that the block lacks
+proc block_load::largest {rows} {
+    set found [dict create]
+    foreach cell [cascade_cells::cells] {
+        dict set found $cell ""
+    }
+    foreach row $rows {
+        set cell [dict get $row cell]
+        if {[dict get $found $cell] eq ""} {
+            dict set found $cell $row
+        }
+    }
+    return $found
 }
 
 # by extra load, then by total where both are floored at 0
@@ -196,12 +206,13 @@ proc block_load::main {argv} {
     lassign $files netlist output
 
     set block [read_netlist $netlist]
+    set top [dict get $block top]
     set corners [char::corners [dict get $options limits]]
     set lines [list]
     set params [list]
-    set choices [list]
     set seen [dict create]
     set libs [list]
+    set choices [dict create]
     dict for {name corner} $corners {
         set lib [string map [list \{corner\} $name] [dict get $options lib]]
         lappend libs $lib
@@ -209,22 +220,32 @@ proc block_load::main {argv} {
         foreach row $rows {
             puts "$name: [describe $row]"
         }
-        lappend lines "* largest rail load at $name: [describe [lindex $rows 0]]"
-        lappend params [format ".param extra_load_%s = %.4g" $name [dict get [lindex $rows 0] extra]]
-
         set vdd [dict get $corner vdd]
         if {[dict exists $seen $vdd]} {
             error "corners [dict get $seen $vdd] and $name share vdd $vdd, so a deck cannot tell them apart"
         }
         dict set seen $vdd $name
-        lappend choices "abs(vdd - $vdd) < 1e-6 ? extra_load_$name * 1e-15"
+
+        dict for {cell row} [largest $rows] {
+            if {$row eq ""} {
+                lappend lines "* $cell is not in the block $top, so it gets no extra load at $name"
+                set extra 0
+            } else {
+                lappend lines "* largest rail load of $cell at $name: [describe $row]"
+                set extra [dict get $row extra]
+            }
+            lappend params [format ".param extra_load_%s_%s = %.4g" $cell $name $extra]
+            dict lappend choices $cell "abs(vdd - $vdd) < 1e-6 ? extra_load_${cell}_$name * 1e-15"
+        }
+    }
+    dict for {cell choice} $choices {
+        lappend params ".param extra_$cell = {[join $choice { : }] : -1e-15}"
     }
 
     set text [list "* written by bench/cascade_block_load.tcl from $netlist, [join $libs {, }]" {*}$lines \
         "* extra loads in fF; signoff names no corner in a deck, so the corner is told" \
         "* by its vdd, and any other vdd gives -1 fF, which bench/cascade_post.tcl -load refuses" \
-        {*}$params \
-        ".param extra = {[join $choices { : }] : -1e-15}"]
+        {*}$params]
     file mkdir [file dirname $output]
     set channel [open $output.part w]
     puts $channel [join $text \n]

@@ -1,13 +1,95 @@
-* power-clock cascade with the sleep headers of both cells under test fed from a 0.5 V supply that can only source
+* power-clock cascade with the sleep headers of every cell under test fed from a 0.5 V supply that can only source
+* written by bench/cascade_deck.tcl from bench/cascade_cells.tcl
 .param extra = 0
 * the supply is a regulator of 1 S that sources current while its output is
 * below vcc and never sinks, so charge that the cells return to VCC stays there
 bsupply 0 vcc_supply i = {max(vcc - v(vcc_supply), 0)}
 rsupply_leak vcc_supply 0 1g
-xbuf_header vcc_supply vpwr buf_vcc 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtwin_header vcc_supply vpwr twin_vcc 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .include $ROOT/bench/cascade_body.sp
+
+* sbl_buf_x2
+xsbl_buf_x2_header vcc_supply vpwr sbl_buf_x2_vcc 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbl_buf_x2 sbl_buf_x2_a sbl_buf_x2_a_n sbl_buf_x2_pc sbl_buf_x2_pcb sbl_buf_x2_pc pc vcc vpwr
++ sbl_buf_x2_vcc vpwr sbl_buf_x2_y sbl_buf_x2_y_n cascade_sbl_buf_x2 load={extra}
+
+* sbl_buf_x2_pcb
+xsbl_buf_x2_pcb_header vcc_supply vpwr sbl_buf_x2_pcb_vcc 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbl_buf_x2_pcb sbl_buf_x2_pcb_a sbl_buf_x2_pcb_a_n sbl_buf_x2_pcb_pc sbl_buf_x2_pcb_pcb
++ sbl_buf_x2_pcb_pcb pc_b vcc vpwr sbl_buf_x2_pcb_vcc vpwr sbl_buf_x2_pcb_y sbl_buf_x2_pcb_y_n
++ cascade_sbl_buf_x2_pcb load={extra}
+
+* sbl_and2_x1
+xsbl_and2_x1_header vcc_supply vpwr sbl_and2_x1_vcc 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbl_and2_x1 sbl_and2_x1_a sbl_and2_x1_a_n sbl_and2_x1_b sbl_and2_x1_b_n sbl_and2_x1_pc
++ sbl_and2_x1_pcb sbl_and2_x1_pc pc vcc vpwr sbl_and2_x1_vcc vpwr sbl_and2_x1_y sbl_and2_x1_y_n
++ cascade_sbl_and2_x1 load={extra}
+
+* sbl_and2_x1_pcb
+xsbl_and2_x1_pcb_header vcc_supply vpwr sbl_and2_x1_pcb_vcc 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbl_and2_x1_pcb sbl_and2_x1_pcb_a sbl_and2_x1_pcb_a_n sbl_and2_x1_pcb_b sbl_and2_x1_pcb_b_n
++ sbl_and2_x1_pcb_pc sbl_and2_x1_pcb_pcb sbl_and2_x1_pcb_pcb pc_b vcc vpwr sbl_and2_x1_pcb_vcc vpwr
++ sbl_and2_x1_pcb_y sbl_and2_x1_pcb_y_n cascade_sbl_and2_x1_pcb load={extra}
+
+* sbl_xor2_x1
+xsbl_xor2_x1_header vcc_supply vpwr sbl_xor2_x1_vcc 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbl_xor2_x1 sbl_xor2_x1_a sbl_xor2_x1_a_n sbl_xor2_x1_b sbl_xor2_x1_b_n sbl_xor2_x1_pc
++ sbl_xor2_x1_pcb sbl_xor2_x1_pc pc vcc vpwr sbl_xor2_x1_vcc vpwr sbl_xor2_x1_y sbl_xor2_x1_y_n
++ cascade_sbl_xor2_x1 load={extra}
+
+* sbl_xor2_x1_pcb
+xsbl_xor2_x1_pcb_header vcc_supply vpwr sbl_xor2_x1_pcb_vcc 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbl_xor2_x1_pcb sbl_xor2_x1_pcb_a sbl_xor2_x1_pcb_a_n sbl_xor2_x1_pcb_b sbl_xor2_x1_pcb_b_n
++ sbl_xor2_x1_pcb_pc sbl_xor2_x1_pcb_pcb sbl_xor2_x1_pcb_pcb pc_b vcc vpwr sbl_xor2_x1_pcb_vcc vpwr
++ sbl_xor2_x1_pcb_y sbl_xor2_x1_pcb_y_n cascade_sbl_xor2_x1_pcb load={extra}
+
+.csparam extra_ff = {extra * 1e15}
 .meas tran vcc_mean_v avg v(vcc_supply) from=6n to=38n
 .meas tran vcc_peak_v max v(vcc_supply) from=6n to=38n
 .meas tran vcc_least_v min v(vcc_supply) from=6n to=38n
+
+* the step is capped at 10p; at half and twice the cap no swing of the buffer
+* pair moved by more than 0.0002 (doc/benches.rst)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 10p 40n 0 10p
+
+* sbl_buf_x2
+wrdata cascade_sbl_buf_x2.dat v(pc) v(pc_b) v(sbl_buf_x2_data_a) v(xsbl_buf_x2.d_a)
++ v(xsbl_buf_x2.d_a_n) v(sbl_buf_x2_y) v(sbl_buf_x2_y_n) v(xsbl_buf_x2.f1) v(xsbl_buf_x2.f1_n)
++ v(xsbl_buf_x2.f2) v(xsbl_buf_x2.f2_n) v(sbl_buf_x2_vcc)
+
+* sbl_buf_x2_pcb
+wrdata cascade_sbl_buf_x2_pcb.dat v(pc) v(pc_b) v(sbl_buf_x2_pcb_data_a) v(xsbl_buf_x2_pcb.d_a)
++ v(xsbl_buf_x2_pcb.d_a_n) v(sbl_buf_x2_pcb_y) v(sbl_buf_x2_pcb_y_n) v(xsbl_buf_x2_pcb.f1)
++ v(xsbl_buf_x2_pcb.f1_n) v(xsbl_buf_x2_pcb.f2) v(xsbl_buf_x2_pcb.f2_n) v(sbl_buf_x2_pcb_vcc)
+
+* sbl_and2_x1
+wrdata cascade_sbl_and2_x1.dat v(pc) v(pc_b) v(sbl_and2_x1_data_a) v(sbl_and2_x1_data_b)
++ v(xsbl_and2_x1.d_a) v(xsbl_and2_x1.d_a_n) v(xsbl_and2_x1.d_b) v(xsbl_and2_x1.d_b_n)
++ v(sbl_and2_x1_y) v(sbl_and2_x1_y_n) v(xsbl_and2_x1.f1) v(xsbl_and2_x1.f1_n) v(xsbl_and2_x1.f2)
++ v(xsbl_and2_x1.f2_n) v(sbl_and2_x1_vcc)
+
+* sbl_and2_x1_pcb
+wrdata cascade_sbl_and2_x1_pcb.dat v(pc) v(pc_b) v(sbl_and2_x1_pcb_data_a) v(sbl_and2_x1_pcb_data_b)
++ v(xsbl_and2_x1_pcb.d_a) v(xsbl_and2_x1_pcb.d_a_n) v(xsbl_and2_x1_pcb.d_b) v(xsbl_and2_x1_pcb.d_b_n)
++ v(sbl_and2_x1_pcb_y) v(sbl_and2_x1_pcb_y_n) v(xsbl_and2_x1_pcb.f1) v(xsbl_and2_x1_pcb.f1_n)
++ v(xsbl_and2_x1_pcb.f2) v(xsbl_and2_x1_pcb.f2_n) v(sbl_and2_x1_pcb_vcc)
+
+* sbl_xor2_x1
+wrdata cascade_sbl_xor2_x1.dat v(pc) v(pc_b) v(sbl_xor2_x1_data_a) v(sbl_xor2_x1_data_b)
++ v(xsbl_xor2_x1.d_a) v(xsbl_xor2_x1.d_a_n) v(xsbl_xor2_x1.d_b) v(xsbl_xor2_x1.d_b_n)
++ v(sbl_xor2_x1_y) v(sbl_xor2_x1_y_n) v(xsbl_xor2_x1.f1) v(xsbl_xor2_x1.f1_n) v(xsbl_xor2_x1.f2)
++ v(xsbl_xor2_x1.f2_n) v(sbl_xor2_x1_vcc)
+
+* sbl_xor2_x1_pcb
+wrdata cascade_sbl_xor2_x1_pcb.dat v(pc) v(pc_b) v(sbl_xor2_x1_pcb_data_a) v(sbl_xor2_x1_pcb_data_b)
++ v(xsbl_xor2_x1_pcb.d_a) v(xsbl_xor2_x1_pcb.d_a_n) v(xsbl_xor2_x1_pcb.d_b) v(xsbl_xor2_x1_pcb.d_b_n)
++ v(sbl_xor2_x1_pcb_y) v(sbl_xor2_x1_pcb_y_n) v(xsbl_xor2_x1_pcb.f1) v(xsbl_xor2_x1_pcb.f1_n)
++ v(xsbl_xor2_x1_pcb.f2) v(xsbl_xor2_x1_pcb.f2_n) v(sbl_xor2_x1_pcb_vcc)
+
+echo "extra_load_ff = $&extra_ff"
+.endc
 .end

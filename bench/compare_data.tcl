@@ -1,15 +1,14 @@
 #!/usr/bin/env tclsh
 
 namespace eval compare_data {
-    variable seed 1
+    # source name, node and seed of each stream: A of every cell, B of the
+    # two-input cells
+    variable streams {{vbit bit 1} {vbit_b bit_b 2}}
     variable startup {1 0}
     variable count 32
-    variable period 2e-9
-    variable edge 10e-12
 }
 
-proc compare_data::bits {} {
-    variable seed
+proc compare_data::bits {{seed 1}} {
     variable startup
     variable count
     expr {srand($seed)}
@@ -20,34 +19,36 @@ proc compare_data::bits {} {
     return $bits
 }
 
-# one bit a cycle, each held between edges of 2 * edge around the cycle boundary
+# one bit a cycle, each held between edges of 2 * data_edge around the cycle
+# boundary; period and data_edge are parameters of the deck
 proc compare_data::pwl {bits} {
-    variable period
-    variable edge
     set points [list]
     set cycle 0
     foreach bit $bits {
-        lappend points [format %.6g [expr {$cycle * $period + $edge}]] $bit
-        lappend points [format %.6g [expr {($cycle + 1) * $period - $edge}]] $bit
+        lappend points "{$cycle*period+data_edge}" $bit
+        lappend points "{[expr {$cycle + 1}]*period-data_edge}" $bit
         incr cycle
     }
     set lines [list]
-    for {set index 0} {$index < [llength $points]} {incr index 12} {
-        lappend lines "+ [join [lrange $points $index [expr {$index + 11}]] { }]"
+    for {set index 0} {$index < [llength $points]} {incr index 8} {
+        lappend lines "+ [join [lrange $points $index [expr {$index + 7}]] { }]"
     }
     return $lines
 }
 
 proc compare_data::deck {} {
-    variable seed
+    variable streams
     variable startup
     variable count
-    set bits [bits]
     set lines [list "* written by bench/compare_data.tcl: random data of the comparison bench"]
-    lappend lines "* $count bits from seed $seed after the start-up bits $startup: [join [lrange $bits [llength $startup] end] {}]"
-    lappend lines "vbit bit 0 pwl("
-    lappend lines {*}[pwl $bits]
-    lappend lines "+ )"
+    foreach stream $streams {
+        lassign $stream source node seed
+        set bits [bits $seed]
+        lappend lines "* $node, $count bits from seed $seed after the start-up bits $startup: [join [lrange $bits [llength $startup] end] {}]"
+        lappend lines "$source $node 0 pwl("
+        lappend lines {*}[pwl $bits]
+        lappend lines "+ )"
+    }
     return [join $lines \n]
 }
 

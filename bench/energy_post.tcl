@@ -21,7 +21,7 @@ proc energy::post {folder} {
                          returned [dict get $group printed returned_fj]]
         set verdict [judge $printed $tcl $tolerance_pct]
 
-        puts "energy of the cell on $name, integrated again from energy.raw"
+        puts "energy of $name, integrated again from energy.raw"
         puts [format "supplied_tcl_fj = %.6g" [dict get $tcl supplied]]
         puts [format "returned_tcl_fj = %.6g" [dict get $tcl returned]]
         if {[dict get $verdict difference_pct] ne ""} {

@@ -7,7 +7,10 @@ namespace eval sleep_check {
     variable root
     variable out [file join $root build sleep_check]
     variable run ""
-    variable cell sbl_buf_x2
+
+    # the SBL cells checked, every base cell of bench/cascade_cells.tcl unless
+    # -cells names others
+    variable cells ""
     variable well_cell sbl_tap
     variable deck [file join $root bench sleep.sp]
 
@@ -30,22 +33,27 @@ namespace eval sleep_check {
 }
 
 proc sleep_check::usage {} {
-    puts stderr "usage: tclsh bench/sleep_check.tcl -run RUN_FOLDER ?-out FOLDER?"
+    puts stderr "usage: tclsh bench/sleep_check.tcl -run RUN_FOLDER ?-out FOLDER? ?-cells LIST?"
     exit 2
 }
 
 proc sleep_check::options {argv} {
     variable run
     variable out
+    variable cells
     foreach {option value} $argv {
         switch -- $option {
             -run {set run $value}
             -out {set out [file normalize $value]}
+            -cells {set cells $value}
             default {usage}
         }
     }
     if {[llength $argv] % 2 || $run eq ""} {
         usage
+    }
+    if {$cells eq ""} {
+        set cells [lmap cell [cascade_cells::cells] {expr {[cascade_cells::is_twin $cell] ? [continue] : $cell}}]
     }
 }
 
@@ -252,15 +260,24 @@ proc sleep_check::deck_diodes {path} {
     return $diodes
 }
 
-# drain and source junctions of every pfet in a netlist: {area perimeter width}
+# drain and source junctions of every pfet in a netlist, each {node area
+# perimeter width}; the hand calculation takes the body on VPWR
 proc sleep_check::pfet_junctions {path pfet} {
     set junctions [list]
     foreach line [split [read_text $path] \n] {
-        if {![regexp "^\[Xx\]\\S*\\s.*\\m$pfet\\M(.*)$" $line -> rest]} {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]] || [lsearch -exact $words $pfet] < 0} {
             continue
         }
+        if {[lsearch -exact $words $pfet] != 5} {
+            error "$path: [lindex $words 0] has not four terminals before $pfet"
+        }
+        lassign $words name drain gate source body
+        if {$body ne "VPWR"} {
+            error "$path: the body of $name is on $body, not on VPWR"
+        }
         set sizes [dict create]
-        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $rest] {
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} [join [lrange $words 6 end]]] {
             dict set sizes $key [number $value]
         }
         foreach key {ad pd as ps w} {
@@ -268,13 +285,47 @@ proc sleep_check::pfet_junctions {path pfet} {
                 error "$path: a $pfet has no $key"
             }
         }
-        lappend junctions [list [dict get $sizes ad] [dict get $sizes pd] [dict get $sizes w]]
-        lappend junctions [list [dict get $sizes as] [dict get $sizes ps] [dict get $sizes w]]
+        lappend junctions [list $drain [dict get $sizes ad] [dict get $sizes pd] [dict get $sizes w]]
+        lappend junctions [list $source [dict get $sizes as] [dict get $sizes ps] [dict get $sizes w]]
     }
     if {[llength $junctions] == 0} {
         error "$path: no $pfet"
     }
     return $junctions
+}
+
+# the level of each pin of a cell in the sleep bench: supplies and inputs as
+# the bench drives them, and the output rails as the run printed them
+proc sleep_check::pin_levels {cell values vdd} {
+    set levels [dict create]
+    foreach port [cascade_cells::ports $cell] {
+        switch -- $port {
+            VPWR {dict set levels $port $vdd}
+            VCC {}
+            Y - Y_N {
+                set name sleep_${cell}_[string tolower $port]_v
+                dict set levels $port [dict get [measure::pick $values run.log $name] $name]
+            }
+            default {dict set levels $port 0.0}
+        }
+    }
+    return $levels
+}
+
+# the current (A) that VPWR drives through the junctions of every pfet, each
+# reverse biased by VPWR less the level of its node, with gmin across it
+proc sleep_check::pfet_reverse {params junctions levels temp vdd} {
+    variable gmin
+    set total 0.0
+    foreach junction $junctions {
+        lassign $junction node area perimeter width
+        if {![dict exists $levels $node]} {
+            error "a pfet junction is on $node, whose level the run does not give"
+        }
+        set volts [expr {$vdd - [dict get $levels $node]}]
+        set total [expr {$total + [junction_reverse $params $area $perimeter $width $temp $volts] + $gmin * $volts}]
+    }
+    return $total
 }
 
 # comparisons
@@ -317,27 +368,23 @@ proc sleep_check::run_conditions {folder} {
     return [dict create corner $corner temp [number $temp] vdd [number $vdd] vcc [number $vcc]]
 }
 
-# one cell alone, summed by ngspice from its sources' own power
-proc sleep_check::single_run {corner conditions outline} {
-    variable root
-    variable out
-    variable cell
+# the nodes of a cell alone in sleep, its inputs on VGND
+proc sleep_check::sleep_pins {cell} {
+    set nodes {Y y Y_N y_n PC pc PC_B pcb VCC vcc VGND 0 VPWR vpwr}
+    return [lmap port [cascade_cells::ports $cell] {
+        expr {[dict exists $nodes $port] ? [dict get $nodes $port] : 0}
+    }]
+}
+
+# the deck of one cell alone, summed by ngspice from its sources' own power.
+# The rails of the boost pair have two sleep states, and the operating point
+# is started from the bench's, so that both decks solve the same one
+proc sleep_check::single_deck {cell corner conditions netlist outline levels} {
     variable header
     variable gmin
     variable nwell_model_file
     variable nwell_model
-    global env
-
-    set folder [file join $out single_$corner]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [kit_file combined/spinit] [file join $folder .spiceinit]
-    set netlist [file join $root build extracted $cell.spice]
-    if {![file readable $netlist]} {
-        error "$netlist not found (signoff extract signoff/sbl.toml $cell)"
-    }
-
-    set lines [list "* $cell alone in sleep" \
+    return [list "* $cell alone in sleep" \
         ".lib \"[kit_file combined/sky130.lib.spice]\" $corner" \
         ".param ${nwell_model}__ajunction_mult=1 ${nwell_model}__pjunction_mult=1" \
         ".include \"[kit_file $nwell_model_file]\"" \
@@ -349,8 +396,9 @@ proc sleep_check::single_run {corner conditions outline} {
         "vpc pc 0 0" \
         "vpcb pcb 0 0" \
         "xhdr vhdr 0 vcc 0 sky130_fd_pr__nfet_01v8 $header" \
-        "xcell 0 0 y yn pc pcb vcc 0 vpwr $cell" \
+        "xcell [sleep_pins $cell] $cell" \
         "dnwell 0 vpwr $nwell_model area=[dict get $outline area] pj=[dict get $outline perimeter]" \
+        ".nodeset v(y)=[dict get $levels Y] v(y_n)=[dict get $levels Y_N]" \
         "" \
         ".control" \
         "set num_threads=1" \
@@ -362,8 +410,22 @@ proc sleep_check::single_run {corner conditions outline} {
         "echo \"single_vpwr_w = \$&vpwr_part\"" \
         ".endc" \
         ".end"]
+}
+
+proc sleep_check::single_run {cell corner conditions outline levels} {
+    variable root
+    variable out
+
+    set folder [file join $out single_${cell}_$corner]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [kit_file combined/spinit] [file join $folder .spiceinit]
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file readable $netlist]} {
+        error "$netlist not found (signoff extract signoff/sbl.toml $cell)"
+    }
     set channel [open [file join $folder deck.cir] w]
-    puts $channel [join $lines \n]
+    puts $channel [join [single_deck $cell $corner $conditions $netlist $outline $levels] \n]
     close $channel
 
     set here [pwd]
@@ -380,7 +442,7 @@ proc sleep_check::single_run {corner conditions outline} {
 proc sleep_check::main {argv} {
     variable run
     variable out
-    variable cell
+    variable cells
     variable well_cell
     variable deck
     variable sum_tolerance
@@ -401,7 +463,8 @@ proc sleep_check::main {argv} {
     set corner [dict get $conditions corner]
     set temp [dict get $conditions temp]
     set vdd [dict get $conditions vdd]
-    set figures [sleep::reduce [measure::read_printed [file join $run run.log]]]
+    set values [measure::read_printed [file join $run run.log]]
+    set figures [sleep::reduce $values]
     puts "run $run: $corner, $temp C, VPWR $vdd V; figures in pW\n"
     puts [format "%-54s %12s %12s  %7s" "" measured expected deviation]
 
@@ -430,13 +493,6 @@ proc sleep_check::main {argv} {
         }
     }
 
-    # the bench's sum against the cell run alone
-    set single [single_run $corner $conditions [nwell_outline [layout_path $cell]]]
-    compare "$cell leakage, bench / cell alone" \
-        [dict get $figures $cell leakage] [dict get $single single_leakage_w] $sum_tolerance
-    compare "$cell VPWR part, bench / cell alone" \
-        [dict get $figures $cell vpwr] [dict get $single single_vpwr_w] $sum_tolerance
-
     # the n-well junction floor by hand
     set nwell [diode_params $kit]
     set outline [nwell_outline [layout_path $well_cell]]
@@ -445,18 +501,29 @@ proc sleep_check::main {argv} {
     compare "$well_cell VPWR part, bench / n-well by hand" [dict get $figures $well_cell vpwr] $hand $hand_tolerance
 
     set junction [junction_params [model_cards [kit_file $fet_file] $pfet_cards]]
-    set outline [nwell_outline [layout_path $cell]]
-    set well [expr {[diode_reverse $nwell [dict get $outline area] [dict get $outline perimeter] $temp $vdd]
-        + $gmin * $vdd}]
-    set pmos 0.0
-    foreach side [pfet_junctions [file join $root build extracted $cell.spice] $pfet] {
-        lassign $side area perimeter width
-        set pmos [expr {$pmos + [junction_reverse $junction $area $perimeter $width $temp $vdd] + $gmin * $vdd}]
+    set parts [list]
+    foreach cell $cells {
+        # the bench's sum against the cell run alone
+        set outline [nwell_outline [layout_path $cell]]
+        set levels [pin_levels $cell $values $vdd]
+        set single [single_run $cell $corner $conditions $outline $levels]
+        compare "$cell leakage, bench / cell alone" \
+            [dict get $figures $cell leakage] [dict get $single single_leakage_w] $sum_tolerance
+        compare "$cell VPWR part, bench / cell alone" \
+            [dict get $figures $cell vpwr] [dict get $single single_vpwr_w] $sum_tolerance
+
+        # the n-well and the pfet junctions by hand, each pfet drain at the
+        # level of its rail in the run
+        set well [expr {[diode_reverse $nwell [dict get $outline area] [dict get $outline perimeter] $temp $vdd]
+            + $gmin * $vdd}]
+        set pmos [pfet_reverse $junction [pfet_junctions [file join $root build extracted $cell.spice] $pfet] \
+            $levels $temp $vdd]
+        compare "$cell VPWR part, bench / n-well and pfet by hand" \
+            [dict get $figures $cell vpwr] [expr {$vdd * ($well + $pmos)}] $hand_tolerance
+        lappend parts [format "%s: n-well %.4g pW, %s junctions %.4g pW, Y at %.4g V and Y_N at %.4g V" $cell \
+            [expr {$vdd * $well * 1e12}] $pfet [expr {$vdd * $pmos * 1e12}] [dict get $levels Y] [dict get $levels Y_N]]
     }
-    compare "$cell VPWR part, bench / n-well and pfet by hand" \
-        [dict get $figures $cell vpwr] [expr {$vdd * ($well + $pmos)}] $hand_tolerance
-    puts "\nhand parts of $cell: n-well [format %.4g [expr {$vdd * $well * 1e12}]] pW,\
-        $pfet junctions [format %.4g [expr {$vdd * $pmos * 1e12}]] pW"
+    puts "\nhand parts of [join $parts "\nhand parts of "]"
     puts "$nwell_model: [join [lmap {key value} $nwell {list $key=$value}] {, }]"
     puts "$pfet ($pfet_cards): [join [lmap {key value} $junction {list $key=$value}] {, }]"
 

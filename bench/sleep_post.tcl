@@ -2,9 +2,10 @@
 
 namespace eval sleep [list variable root [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $sleep::root bench measure.tcl]
+source [file join $sleep::root bench cascade_cells.tcl]
 
 namespace eval sleep {
-    variable cells {sbl_buf_x2 sbl_buf_x2_pcb sbl_tap sbl_fill_x1 sbl_fill_x2 sbl_fill_x4 sbl_fill_x8}
+    variable cells [cascade_cells::sleep_cells]
     variable supplies {sleep {vpwr vhdr pc pcb} standby {vpwr vcc pc pcb}}
 }
 

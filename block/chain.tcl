@@ -28,10 +28,21 @@ proc chain::row_cells {folder} {
     lsort -unique $cells
 }
 
+# how each logic function joins the chain: every input pair takes the
+# previous stage's rails (prev) or a block input pair of its own (port)
+namespace eval chain {
+    variable wiring {
+        sbl_and2_x1 {A prev B prev}
+        sbl_xor2_x1 {A prev B port}
+    }
+}
+
 # buffers alternate between the PC cell and its PC_B twin, so the chain
-# advances one gate a half cycle
+# advances one gate a half cycle; each other logic function of the library
+# takes two neighbouring stages, its base cell on PC and its twin on PC_B
 proc chain::netlist {gates cells} {
     variable top
+    variable wiring
     if {![string is integer -strict $gates] || $gates < 2 || $gates % 2} {
         error "the chain needs an even number of gates, 2 or more, not $gates"
     }
@@ -41,25 +52,67 @@ proc chain::netlist {gates cells} {
         }
     }
 
+    # logic functions of the library, spread evenly over the chain
+    set functions [list]
+    dict for {function pins} $wiring {
+        set present [expr {$function in $cells}]
+        if {$present != ("${function}_pcb" in $cells)} {
+            error "$function and ${function}_pcb must both be row cells, or neither"
+        }
+        if {$present} {
+            lappend functions $function
+        }
+    }
+    set pairs [expr {$gates / 2}]
+    if {[llength $functions] >= $pairs} {
+        error "$gates gates leave no buffer pair beside [llength $functions] logic functions"
+    }
+    set placed [dict create]
+    set index 0
+    foreach function $functions {
+        incr index
+        dict set placed [expr {2 * (($index * $pairs) / ([llength $functions] + 1))}] $function
+    }
+
+    set stages [list]
+    set inputs [list in in_n]
+    for {set index 0} {$index < $gates} {incr index} {
+        set pair [expr {$index - $index % 2}]
+        set function [expr {[dict exists $placed $pair] ? [dict get $placed $pair] : "sbl_buf_x2"}]
+        set cell [expr {$index % 2 ? "${function}_pcb" : $function}]
+        set from [expr {$index == 0 ? [list in in_n] : [list "rail\[$index\]" "rail_n\[$index\]"]}]
+        set next [expr {$index + 1}]
+        set to [expr {$next == $gates ? [list out out_n] : [list "rail\[$next\]" "rail_n\[$next\]"]}]
+
+        set connections [list]
+        set pins [expr {$function eq "sbl_buf_x2" ? {A prev} : [dict get $wiring $function]}]
+        foreach {pin source} $pins {
+            if {$source eq "prev"} {
+                lassign $from rail rail_n
+            } else {
+                set rail [string tolower $pin]_stage$index
+                set rail_n ${rail}_n
+                lappend inputs $rail $rail_n
+            }
+            lappend connections ".$pin\($rail\)" ".${pin}_N\($rail_n\)"
+        }
+        lappend connections ".Y\([lindex $to 0]\)" ".Y_N\([lindex $to 1]\)"
+        lappend stages [format "    %s stage%d (%s);" $cell $index [join $connections ", "]]
+    }
+
     set lines {}
-    lappend lines "// written by block/chain.tcl: $gates buffers on alternating phases"
-    lappend lines "module $top (in, in_n, out, out_n);"
-    lappend lines "    input in, in_n;"
+    lappend lines "// written by block/chain.tcl: $gates gates on alternating phases"
+    lappend lines "module $top ([join [concat $inputs {out out_n}] {, }]);"
+    lappend lines "    input [join $inputs {, }];"
     lappend lines "    output out, out_n;"
     lappend lines ""
     lappend lines "    wire \[[expr {$gates - 1}]:1\] rail, rail_n;"
     lappend lines ""
-    for {set index 0} {$index < $gates} {incr index} {
-        set cell [expr {$index % 2 ? "sbl_buf_x2_pcb" : "sbl_buf_x2"}]
-        set from [expr {$index == 0 ? [list in in_n] : [list "rail\[$index\]" "rail_n\[$index\]"]}]
-        set next [expr {$index + 1}]
-        set to [expr {$next == $gates ? [list out out_n] : [list "rail\[$next\]" "rail_n\[$next\]"]}]
-        lappend lines [format "    %s stage%d (.A(%s), .A_N(%s), .Y(%s), .Y_N(%s));" \
-            $cell $index {*}$from {*}$to]
-    }
+    lappend lines {*}$stages
 
     # every other row cell once, so that the routed block holds each of them
-    set others [lsearch -all -inline -not -regexp $cells {^sbl_buf_x2(_pcb)?$}]
+    set chained [concat sbl_buf_x2 sbl_buf_x2_pcb $functions [lmap function $functions {string cat $function _pcb}]]
+    set others [lmap cell $cells {expr {$cell in $chained ? [continue] : $cell}}]
     if {$others ne ""} {
         lappend lines ""
     }

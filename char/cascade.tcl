@@ -11,33 +11,74 @@ namespace eval char::cascade {
     variable deck bench/cascade.sp
     variable extra_line {.param extra = 0}
 
-    # the bench's own load on a rail: its wire (fF), and this many fanouts of
-    # the twin, whose input on that rail is named here
+    # the bench's own wire on a rail (fF); the fanout pins on it come from
+    # bench/cascade_cells.tcl
     variable wire 2.0
-    variable fanouts 2
-    variable inputs {Y A Y_N A_N}
-
-    # a deck costs its cycles times its gates, which puts it ahead of every
-    # other deck, as its run is the longest
-    variable cost 156.0
+    variable outputs {Y Y_N}
 
     # corner, step and cell to swing and wrong half cycles
     variable found [dict create]
 }
 
+# the bench's cells that this run characterises; a cell needs its twin, which
+# loads it, and the drivers of its inputs in the same run
 proc char::cascade::cells {} {
-    return [dict keys $::cascade::cells]
+    set bench [::cascade_cells::cells]
+    if {![info exists ::char::options]} {
+        return $bench
+    }
+    set chosen [dict get $::char::options cells]
+    set kept [lmap cell $bench {expr {$cell in $chosen ? $cell : [continue]}}]
+    if {[llength $kept] == 0} {
+        return {}
+    }
+    foreach cell $kept {
+        foreach needed [list [twin $cell] [::cascade_cells::driver $cell]] {
+            if {$needed ni $chosen} {
+                error "the cascade of $cell needs $needed characterised in the same run"
+            }
+        }
+    }
+    return $kept
 }
 
 proc char::cascade::twin {cell} {
-    if {[string match *_pcb $cell]} {
-        return [string range $cell 0 end-4]
+    return [::cascade_cells::twin $cell]
+}
+
+# a deck costs its periods times its gates, which puts it ahead of every
+# other deck, as its run is the longest
+proc char::cascade::cost {} {
+    set gates 0
+    foreach cell [cells] {
+        incr gates [expr {[llength [::cascade_cells::pairs $cell]] + 3}]
     }
-    return ${cell}_pcb
+    return [expr {double($gates) * [::cascade_cells::stop] / $::cascade_cells::period}]
+}
+
+# lines of the deck without the groups of the cells that this run leaves
+# out; a group starts at a comment that names a bench cell and ends at the
+# next empty line
+proc char::cascade::select {lines kept} {
+    set bench [::cascade_cells::cells]
+    set selected [list]
+    set keep 1
+    foreach line $lines {
+        if {[regexp {^\* (\S+)$} $line -> name] && $name in $bench} {
+            set keep [expr {$name in $kept}]
+        } elseif {[string trim $line] eq ""} {
+            set keep 1
+        }
+        if {$keep} {
+            lappend selected $line
+        }
+    }
+    return $selected
 }
 
 # the bench deck with the corner's models, parameters and netlists before it,
-# its title replaced, $ROOT made absolute and the extra load set
+# its title replaced, $ROOT made absolute, the extra load set and the cells
+# of this run kept
 proc char::cascade::text {corner netlists load models} {
     variable deck
     variable extra_line
@@ -53,6 +94,7 @@ proc char::cascade::text {corner netlists load models} {
     }
     set body [lreplace $body $index $index [format ".param extra = %gf" $load]]
     set body [lmap line $body {string map [list \$ROOT $::char::root] $line}]
+    set body [select $body [cells]]
 
     set head [list "* cascade of bench/cascade.sp at [dict get $corner name], $load fF extra"]
     if {$models ne ""} {
@@ -68,11 +110,10 @@ proc char::cascade::text {corner netlists load models} {
 
 proc char::cascade::decks {corner netlists models} {
     variable steps
-    variable cost
     set decks [list]
     foreach load $steps {
         set deck [dict create text [text $corner $netlists $load $models] \
-            figures {extra_load_ff load} cost $cost]
+            figures {extra_load_ff load} cost [cost]]
         set made [::char::make [dict get $corner name] cascade l$load $deck {}]
         dict set made then [list char::parsed [list char::cascade::done [dict get $corner name] $load \
             [dict get $corner vdd] [dict get $made folder]]]
@@ -88,8 +129,9 @@ proc char::cascade::done {corner load peak folder figures} {
     if {abs($printed - $load) > 1e-6 * max(1.0, $load)} {
         error "the deck ran with $printed fF, not $load fF"
     }
-    set table [measure::read_wrdata [file join $folder $::cascade::waveform]]
-    dict for {cell result} [::cascade::measure $table $peak] {
+    foreach cell [cells] {
+        set table [measure::read_wrdata [file join $folder [::cascade::waveform $cell]]]
+        set result [::cascade::measure $cell $table $peak]
         dict set found $corner $load $cell [dict create swing [dict get $result swing] \
             wrong [llength [dict get $result wrong]]]
     }
@@ -131,13 +173,11 @@ proc char::cascade::text_of {figure} {
 }
 
 # max_capacitance (pF) of each output: the bench's own load on that rail,
-# with the twin's input capacitance (pF) from the same run, plus the largest
-# passing step
+# its wire and the twin's input pins there (pF, from the same run), plus
+# the largest passing step
 proc char::cascade::max_capacitance {corner cell capacitance} {
     variable found
     variable wire
-    variable fanouts
-    variable inputs
     set figures [dict create]
     dict for {step cells} [dict get $found $corner] {
         if {![dict exists $cells $cell]} {
@@ -147,11 +187,14 @@ proc char::cascade::max_capacitance {corner cell capacitance} {
     }
     lassign [largest $figures "$cell at $corner"] passed failed
     set result [dict create step $passed failed $failed]
-    dict for {output input} $inputs {
-        if {![dict exists $capacitance $input]} {
-            error "$cell at $corner: no capacitance of $input of [twin $cell]"
+    dict for {output inputs} [::cascade_cells::fanout_pins $cell] {
+        set own [expr {$wire * 1e-3}]
+        foreach input $inputs {
+            if {![dict exists $capacitance $input]} {
+                error "$cell at $corner: no capacitance of $input of [twin $cell]"
+            }
+            set own [expr {$own + [dict get $capacitance $input capacitance]}]
         }
-        set own [expr {$wire * 1e-3 + $fanouts * [dict get $capacitance $input capacitance]}]
         dict set result $output [expr {$own + $passed * 1e-3}]
     }
     return $result
@@ -159,11 +202,11 @@ proc char::cascade::max_capacitance {corner cell capacitance} {
 
 # the cell's output pins with their max_capacitance
 proc char::cascade::apply {cell limits} {
-    variable inputs
+    variable outputs
     set pins [list]
     foreach pin [dict get $cell pins] {
         set name [dict get $pin name]
-        if {[dict exists $inputs $name]} {
+        if {$name in $outputs} {
             dict set pin max_capacitance [dict get $limits $name]
         }
         lappend pins $pin

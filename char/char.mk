@@ -5,8 +5,8 @@ CHAR_CELLS ?= $(SBL_CELLS) $(TWINS)
 CHAR_CORNERS := tt ss
 CHAR_LIBS := $(foreach corner,$(CHAR_CORNERS),build/lib/sbl_$(corner).lib)
 CHAR_NETLISTS := $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
-CHAR_SOURCES := $(filter-out char/specify.tcl,$(wildcard char/*.tcl)) bench/measure.tcl signoff/sbl.limits.toml \
-	bench/cascade.sp bench/cascade_body.sp bench/cascade_post.tcl $(foreach cell,$(CHAR_CELLS),lef/$(cell).lef)
+CHAR_SOURCES := $(filter-out char/specify.tcl char/entry.tcl,$(wildcard char/*.tcl)) bench/measure.tcl signoff/sbl.limits.toml \
+	bench/cascade.sp bench/cascade_body.sp bench/cascade_post.tcl bench/cascade_cells.tcl $(foreach cell,$(CHAR_CELLS),lef/$(cell).lef)
 
 # empty means one run a core
 CHAR_JOBS ?=

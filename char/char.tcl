@@ -25,6 +25,11 @@ namespace eval char {
     variable step_tolerance 0.005
     variable step_rounds 8
 
+    # The first round of a heavy load starts at the least step, in which a
+    # weak cell at ss may not switch; such a round is taken again at this
+    # many times its step.
+    variable step_growth 4
+
     # setup and hold windows (ns), points of the first search, and the
     # refinements, each with this many points from a failing t to a passing
     # one, both ends included
@@ -32,6 +37,12 @@ namespace eval char {
     variable first_points 11
     variable refinements 3
     variable refine_points 8
+
+    # A first round that passes at the start of its window, or fails at its
+    # end, is followed by another first round in the next window that way,
+    # at most this many times. The holds of the x1 gates at ss lie below
+    # the buffer's window.
+    variable widenings 3
 
     # what the decks found: setups, steps (s), constraints (ns) and figures
     # by corner and cell
@@ -168,8 +179,24 @@ proc char::step_deck {corner cell load step round} {
     set setup [setup_of $corner $cell]
     set abstol [expr {$load == 0 ? [decks::abstol $setup $step] : [abstol $corner $cell]}]
     set deck [decks::arcs_deck $setup [dict get $setup cell outputs] {0} $load $step $abstol]
-    return [make $corner $cell step_l${load}_r$round $deck \
-        [list char::step_done $corner $cell $load $step $round]]
+    set made [make $corner $cell step_l${load}_r$round $deck {}]
+    dict set made then [list char::step_parsed $corner $cell $load $step $round]
+    return $made
+}
+
+# a round whose run ended before an output crossed is taken again with a
+# longer step
+proc char::step_parsed {corner cell load step round deck} {
+    variable step_growth
+    variable step_rounds
+    set path [file join [dict get $deck folder] out.txt]
+    if {![catch {figures::parse [dict get $deck name] $path [dict get $deck figures]} figures]} {
+        return [step_done $corner $cell $load $step $round $figures]
+    }
+    if {$round < $step_rounds && [figures::short $path]} {
+        return [list [step_deck $corner $cell $load [expr {$step_growth * $step}] [expr {$round + 1}]]]
+    }
+    error $figures
 }
 
 proc char::step_done {corner cell load step round figures} {
@@ -193,8 +220,11 @@ proc char::step_done {corner cell load step round figures} {
         }
         lappend decks [pins_deck $corner $cell]
         foreach kind {setup hold} {
-            foreach rail [dict keys [dict get $setup cell rails]] {
-                lappend decks [search_deck $corner $cell $kind $rail 0 [first_offsets $kind] {}]
+            foreach rail [dict get $setup cell pairs] {
+                set sides [cells::sides_of [dict get $setup cell] $rail]
+                for {set side 0} {$side < [llength $sides]} {incr side} {
+                    lappend decks [search_deck $corner $cell $kind $rail $side 0 0 [first_offsets $kind 0] {}]
+                }
             }
         }
     }
@@ -233,28 +263,31 @@ proc char::pins_done {corner cell figures} {
 
 # setup and hold searches
 
-proc char::first_offsets {kind} {
+# the window of a kind moved by shift times its width
+proc char::first_offsets {kind shift} {
     variable windows
     variable first_points
     lassign [dict get $windows $kind] low high
-    return [reduce::spread $low $high $first_points]
+    set width [expr {$high - $low}]
+    return [reduce::spread [expr {$low + $shift * $width}] [expr {$high + $shift * $width}] $first_points]
 }
 
-proc char::search_deck {corner cell kind rail round offsets known} {
+proc char::search_deck {corner cell kind rail side shift round offsets known} {
     variable steps
-    set deck [decks::search_deck [setup_of $corner $cell] $kind $rail $offsets \
+    set deck [decks::search_deck [setup_of $corner $cell] $kind $rail $side $offsets \
         [dict get $steps $corner $cell 0] [abstol $corner $cell]]
-    return [make $corner $cell ${kind}_${rail}_r$round $deck \
-        [list char::search_done $corner $cell $kind $rail $round $offsets $known]]
+    set name [decks::search_name $kind $rail $side][expr {$shift ? "_w$shift" : ""}]_r$round
+    return [make $corner $cell $name $deck \
+        [list char::search_done $corner $cell $kind $rail $side $shift $round $offsets $known]]
 }
 
 # probes of a search deck as {t passes}
-proc char::verdicts {corner cell kind rail offsets figures} {
+proc char::verdicts {corner cell kind rail side offsets figures} {
     set corner_data [dict get [setup_of $corner $cell] corner]
     set probes [list]
     set index 0
     foreach offset $offsets {
-        set tag [decks::probe_tag $kind $rail $index]
+        set tag [decks::probe_tag $kind $rail $side $index]
         if {$kind eq "setup"} {
             set passes [reduce::captures [reduce::figure $figures ${tag}_high] \
                 [reduce::figure $figures ${tag}_low] [dict get $corner_data vdd] [dict get $corner_data vcc]]
@@ -267,19 +300,37 @@ proc char::verdicts {corner cell kind rail offsets figures} {
     return $probes
 }
 
-proc char::search_done {corner cell kind rail round offsets known figures} {
+# each side state's search ends with the least t that passes and the
+# greatest that fails; the model takes the worst side
+proc char::search_done {corner cell kind rail side shift round offsets known figures} {
     variable constraints
     variable refinements
     variable refine_points
-    set probes [concat $known [verdicts $corner $cell $kind $rail $offsets $figures]]
-    lassign [reduce::bracket $probes "$cell $kind of $rail at $corner"] low high
+    variable widenings
+    set probes [lsort -real -index 0 [concat $known [verdicts $corner $cell $kind $rail $side $offsets $figures]]]
+    if {$round == 0} {
+        set way 0
+        if {[lindex $probes 0 1] && $shift <= 0} {
+            set way -1
+        } elseif {![lindex $probes end 1] && $shift >= 0} {
+            set way 1
+        }
+        if {$way != 0 && abs($shift) < $widenings} {
+            set next [expr {$shift + $way}]
+            set window [first_offsets $kind $next]
+            set window [expr {$way < 0 ? [lrange $window 0 end-1] : [lrange $window 1 end]}]
+            return [list [search_deck $corner $cell $kind $rail $side $next 0 $window $probes]]
+        }
+    }
+    set sides [cells::sides_of [dict get [setup_of $corner $cell] cell] $rail]
+    set what [expr {[llength $sides] > 1 ? " with [cells::side_text [lindex $sides $side]]" : ""}]
+    lassign [reduce::bracket $probes "$cell $kind of $rail$what at $corner"] low high
     if {$round >= $refinements} {
-        dict set constraints $corner $cell $kind $rail $high
-        dict set constraints $corner $cell ${kind}_failing $rail $low
+        dict set constraints $corner $cell $kind $rail $side [list $high $low]
         return {}
     }
     set inside [lrange [reduce::spread $low $high $refine_points] 1 end-1]
-    return [list [search_deck $corner $cell $kind $rail [expr {$round + 1}] $inside \
+    return [list [search_deck $corner $cell $kind $rail $side $shift [expr {$round + 1}] $inside \
         [list [list $low 0] [list $high 1]]]]
 }
 
@@ -319,7 +370,7 @@ proc char::library {corner_name cells} {
     return [dict create name sbl_$corner_name by char/char.tcl \
         source "the decks in [file join [dict get $options work] $corner_name]" \
         corner $corner conditions [conditions $corner] thresholds $decks::thresholds \
-        slews $decks::slews loads $decks::loads load_unit pf delay_template phase_by_load \
+        slews $decks::slews loads [decks::grid $corner_name] load_unit pf delay_template phase_by_load \
         energy_template energy_by_load voltages $voltages cells $cells]
 }
 
@@ -366,8 +417,8 @@ proc char::main {argv} {
             set modelled [model::cell $name $cell $area \
                 [reduce::capacitance $cell $figures] \
                 [reduce::leakage $cell $figures] \
-                [reduce::tables $cell $decks::slews $decks::loads $figures] \
-                [dict get $constraints $corner_name $name]]
+                [reduce::tables $cell $decks::slews [decks::grid $corner_name] $figures] \
+                [reduce::constraints $cell [dict get $constraints $corner_name $name]]]
             if {$name in [cascade_cells]} {
                 set limits [cascade::max_capacitance $corner_name $name [fanout_capacitance $corner_name $name]]
                 set modelled [cascade::apply $modelled $limits]
@@ -406,19 +457,26 @@ proc char::fanout_capacitance {corner name} {
     return [reduce::capacitance [dict get $setups $corner $twin cell] [dict get $found $corner $twin]]
 }
 
-# steps, and each setup and hold with the greatest t that failed
+# steps, and each setup and hold with the greatest t that failed, under
+# each side state
 proc char::summary {corner cell} {
     variable steps
     variable constraints
+    variable setups
+    set description [dict get $setups $corner $cell cell]
     set loads [lsort -integer [dict keys [dict get $steps $corner $cell]]]
     set lines [list "$corner $cell steps (ns): [join [lmap load $loads {
         format %.4g [expr {[dict get $steps $corner $cell $load] * 1e9}]
     }] {, }]"]
     foreach kind {setup hold} {
         foreach rail [lsort [dict keys [dict get $constraints $corner $cell $kind]]] {
-            lappend lines [format "%s %s %s of %s: %.5g ns, fails at %.5g ns" $corner $cell $kind $rail \
-                [dict get $constraints $corner $cell $kind $rail] \
-                [dict get $constraints $corner $cell ${kind}_failing $rail]]
+            set sides [cells::sides_of $description $rail]
+            foreach side [lsort -integer [dict keys [dict get $constraints $corner $cell $kind $rail]]] {
+                lassign [dict get $constraints $corner $cell $kind $rail $side] passes fails
+                set what [expr {[llength $sides] > 1 ? " with [cells::side_text [lindex $sides $side]]" : ""}]
+                lappend lines [format "%s %s %s of %s%s: %.5g ns, fails at %.5g ns" $corner $cell $kind $rail \
+                    $what $passes $fails]
+            }
         }
     }
     return $lines

@@ -4,9 +4,15 @@ namespace eval char::decks {
     # thresholds as fractions of the swing, written into the Liberty header too
     variable thresholds {input 0.5 output 0.5 lower 0.2 upper 0.8}
 
-    # phase transition (ns, 20 to 80%) and output load (pF)
+    # phase transition (ns, 20 to 80%) and output load (pF) at each corner.
+    # Every cell's max_capacitance is below 11 fF at ss, where a gate's clear
+    # arc passes a whole power-clock period beyond 15 fF, so the ss grid
+    # stops at 10 fF and is finer below it.
     variable slews {0.05 0.1 0.2 0.4 0.7 1.0}
-    variable loads {0.002 0.005 0.01 0.02 0.035}
+    variable loads {
+        tt {0.002 0.005 0.01 0.02 0.035}
+        ss {0.002 0.004 0.006 0.008 0.01}
+    }
 
     # The vectors before an arc are walked at walk_slew, one step each. A
     # step lasts 4 delays and 5 transitions of the slowest arc at that load
@@ -84,14 +90,22 @@ proc char::decks::model_line {corner} {
     return [join $lines \n]
 }
 
+# output loads of a corner's tables
+proc char::decks::grid {corner_name} {
+    variable loads
+    if {![dict exists $loads $corner_name]} {
+        error "no load grid for corner $corner_name"
+    }
+    return [dict get $loads $corner_name]
+}
+
 # everything a deck needs; overrides replace the grid or the model line
 proc char::decks::setup {corner name cell netlist ports args} {
     variable slews
-    variable loads
     variable thresholds
     variable resolution
     set setup [dict create corner $corner name $name cell $cell netlist $netlist ports $ports \
-        slews $slews loads $loads thresholds $thresholds resolution $resolution]
+        slews $slews loads [grid [dict get $corner name]] thresholds $thresholds resolution $resolution]
     foreach {key value} $args {
         if {![dict exists $setup $key] && $key ne "models"} {
             error "unknown deck setting $key"
@@ -519,28 +533,43 @@ proc char::decks::leakage_deck {setup walked} {
     return [dict create text [join $lines \n] figures $figures cost 1.0]
 }
 
-# setup and hold probes of one data rail, at offsets t (ns)
+# setup and hold probes of one data rail under one side state, at offsets
+# t (ns). The side state holds the other true rails at its levels, and their
+# false rails at the opposite, for the whole run. With those levels no
+# network conducts while the pair under test is at the spacer, so the rail
+# under test is the one that decides.
 
 proc char::decks::other_rail {cell rail} {
-    set rails [dict keys [dict get $cell rails]]
-    set others [lsearch -all -inline -exact -not $rails $rail]
-    if {[llength $rails] != 2 || [llength $others] != 1} {
-        error "$rail is not one of two rails"
+    return [::char::cells::partner $cell $rail]
+}
+
+proc char::decks::side_levels {cell rail side} {
+    set levels [dict map {pin level} [::char::cells::at $cell 1] {expr {0}}]
+    set own [::char::cells::pair_of $cell $rail]
+    foreach {true false} [dict get $cell pairs] {
+        if {$true eq $own} {
+            continue
+        }
+        if {![dict exists $side $true]} {
+            error "the side state {$side} sets no level of $true"
+        }
+        dict set levels $true [dict get $side $true]
+        dict set levels $false [expr {![dict get $side $true]}]
     }
-    return [lindex $others 0]
+    return $levels
 }
 
 # Setup: the other value is captured and left floating as the phase falls
-# with the inputs at the spacer; the rail rises t before the next 50%
-# rising crossing and returns to the spacer at it. Prints both outputs 0.9
-# step after that crossing.
-proc char::decks::setup_trial {setup rail offset step} {
+# with the pair at the spacer; the rail rises t before the next 50% rising
+# crossing and returns to the spacer at it. Prints both outputs 0.9 step
+# after that crossing.
+proc char::decks::setup_trial {setup rail side offset step} {
     variable walk_slew
     variable constraint
     set cell [dict get $setup cell]
     set clock [dict get $cell clock]
     set other [other_rail $cell $rail]
-    set start [dict map {pin level} [::char::cells::at $cell 1] {expr {0}}]
+    set start [side_levels $cell $rail $side]
     dict set start $other 1
     set edge [expr {3 * $step + [ramp $setup [dict get $constraint phase_slew]]}]
     set slew [dict get $constraint data_slew]
@@ -553,16 +582,16 @@ proc char::decks::setup_trial {setup rail offset step} {
     return [list $trial [expr {$edge + [dict get $constraint judge] * $step}]]
 }
 
-# Hold: the other value is captured, the phase falls with the inputs at the
+# Hold: the other value is captured, the phase falls with the pair at the
 # spacer, and the rail rises t after the 50% falling crossing. Prints the
 # highest level of the rail's own output from the capture on.
-proc char::decks::hold_trial {setup rail offset step} {
+proc char::decks::hold_trial {setup rail side offset step} {
     variable walk_slew
     variable constraint
     set cell [dict get $setup cell]
     set clock [dict get $cell clock]
     set other [other_rail $cell $rail]
-    set start [dict map {pin level} [::char::cells::at $cell 1] {expr {0}}]
+    set start [side_levels $cell $rail $side]
     dict set start $other 1
     set fall [expr {2 * $step + [ramp $setup [dict get $constraint phase_slew]]}]
     set edges [list [list $clock $step $walk_slew 1] [list $other $step $walk_slew 0] \
@@ -571,29 +600,35 @@ proc char::decks::hold_trial {setup rail offset step} {
     return [trial $start $edges [lindex [dict get $setup loads] 0] $step [expr {$fall + $step}]]
 }
 
-proc char::decks::probe_tag {kind rail index} {
-    return ${kind}_${rail}_p$index
+# a search is named by its kind, rail and side state (by index)
+proc char::decks::search_name {kind rail side} {
+    return ${kind}_${rail}_s$side
 }
 
-proc char::decks::search_deck {setup kind rail offsets step abstol} {
+proc char::decks::probe_tag {kind rail side index} {
+    return [search_name $kind $rail $side]_p$index
+}
+
+proc char::decks::search_deck {setup kind rail side offsets step abstol} {
     set cell [dict get $setup cell]
-    set output [dict get $cell rails $rail]
+    set levels [lindex [::char::cells::sides_of $cell $rail] $side]
+    set output [::char::cells::raised $cell $rail $levels]
+    set opposite [::char::cells::raised $cell [other_rail $cell $rail] $levels]
     set trials [list]
     set index 0
     foreach offset $offsets {
-        set tag [probe_tag $kind $rail $index]
+        set tag [probe_tag $kind $rail $side $index]
         set lines [list]
         set figures [list]
         if {$kind eq "setup"} {
-            lassign [setup_trial $setup $rail $offset $step] trial judged
-            set other [dict get $cell rails [other_rail $cell $rail]]
-            foreach {name pin} [list high $output low $other] {
+            lassign [setup_trial $setup $rail $levels $offset $step] trial judged
+            foreach {name pin} [list high $output low $opposite] {
                 lappend lines "meas tran [vector ${tag}_$name] find v([node $pin]) at=[seconds $judged]" \
                     [print ${tag}_$name]
                 lappend figures ${tag}_$name level
             }
         } elseif {$kind eq "hold"} {
-            set trial [hold_trial $setup $rail $offset $step]
+            set trial [hold_trial $setup $rail $levels $offset $step]
             lappend lines "meas tran [vector ${tag}_peak] max v([node $output]) from=[seconds $step]\
                 to=[seconds [dict get $trial end]]" [print ${tag}_peak]
             lappend figures ${tag}_peak level
@@ -603,6 +638,7 @@ proc char::decks::search_deck {setup kind rail offsets step abstol} {
         lappend trials [list $trial [list [list $lines $figures]] $step]
         incr index
     }
-    set title "[dict get $setup name] $kind of $rail at [dict get $setup corner name]"
+    set what [expr {[dict size $levels] ? " with [::char::cells::side_text $levels]" : ""}]
+    set title "[dict get $setup name] $kind of $rail$what at [dict get $setup corner name]"
     return [deck $setup $title $abstol $trials]
 }

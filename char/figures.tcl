@@ -4,11 +4,14 @@ namespace eval char::figures {
     # kind: low, high, whether each end is allowed, unit. A delay past one
     # period of the 500 MHz power-clock, or a leakage past 1 uW, is not a
     # figure of that kind: a gate with its clock high and data held draws
-    # about 100 uW. Swing is the measured output's share of the peak, a
-    # level any node voltage that a probe prints, and a load the extra load
-    # a cascade deck ran with.
+    # about 100 uW. A delay of one way of a clear arc may be negative, since a
+    # rail that peaked below the phase crosses 50% before the falling phase
+    # does, but no edge of the grid starts 1 ns before its centre; the table
+    # keeps the slowest way, which must be positive. Swing is the measured
+    # output's share of the peak, a level any node voltage that a probe
+    # prints, and a load the extra load a cascade deck ran with.
     variable ranges {
-        delay       {0 2e-9 open open s}
+        delay       {-1e-9 2e-9 open open s}
         slew        {0 4e-9 open open s}
         capacitance {0 100e-15 open open F}
         leakage     {0 1e-6 closed open W}
@@ -59,6 +62,21 @@ proc char::figures::complaints {path} {
         }
     }
     return $found
+}
+
+# whether a run that reached its end missed a crossing because it was too
+# short, and failed in no other way
+proc char::figures::short {path} {
+    if {![file isfile $path]} {
+        return 0
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^char_end = } $text] || ![regexp -nocase {when\(WHEN\) : out of interval} $text]} {
+        return 0
+    }
+    return [expr {![regexp -nocase {aborted|timestep too small|singular matrix|no convergence|fatal} $text]}]
 }
 
 # expected is a list of figure and kind; the result maps figure to value

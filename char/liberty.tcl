@@ -380,3 +380,155 @@ proc char::liberty::rows {group} {
         lmap value [split $row ,] {string trim $value}
     }]
 }
+
+# Boolean functions in Liberty's syntax, as trees: {pin NAME}, {const 0},
+# {not X}, and {and X Y}, {xor X Y} or {or X Y}. Liberty binds ! and ' before
+# ^, ^ before & (or * or a space), and & before | (or +).
+
+proc char::liberty::function_tokens {text} {
+    set tokens [list]
+    foreach token [regexp -all -inline {[A-Za-z_][\w\[\]]*|[01]|[!'&*|+^()]|\S} $text] {
+        if {![regexp {^([A-Za-z_][\w\[\]]*|[01]|[!'&*|+^()])$} $token]} {
+            error "function '$text': unexpected '$token'"
+        }
+        lappend tokens $token
+    }
+    if {[llength $tokens] == 0} {
+        error "function '$text' is empty"
+    }
+    return $tokens
+}
+
+proc char::liberty::expression {text} {
+    variable function_text $text
+    variable function_at 0
+    variable function_list [function_tokens $text]
+    set tree [parse_or]
+    if {$function_at < [llength $function_list]} {
+        error "function '$text': unexpected '[lindex $function_list $function_at]'"
+    }
+    return $tree
+}
+
+proc char::liberty::peek {} {
+    variable function_list
+    variable function_at
+    return [lindex $function_list $function_at]
+}
+
+proc char::liberty::parse_or {} {
+    variable function_at
+    set tree [parse_and]
+    while {[peek] in {| +}} {
+        incr function_at
+        set tree [list or $tree [parse_and]]
+    }
+    return $tree
+}
+
+# a factor that follows another with no operator between them is ANDed
+proc char::liberty::parse_and {} {
+    variable function_at
+    set tree [parse_xor]
+    while {[peek] in {& *} || [regexp {^([A-Za-z_]|[01!(])} [peek]]} {
+        if {[peek] in {& *}} {
+            incr function_at
+        }
+        set tree [list and $tree [parse_xor]]
+    }
+    return $tree
+}
+
+proc char::liberty::parse_xor {} {
+    variable function_at
+    set tree [parse_not]
+    while {[peek] eq "^"} {
+        incr function_at
+        set tree [list xor $tree [parse_not]]
+    }
+    return $tree
+}
+
+proc char::liberty::parse_not {} {
+    variable function_at
+    variable function_text
+    set token [peek]
+    incr function_at
+    if {$token eq "!"} {
+        set tree [list not [parse_not]]
+    } elseif {$token eq "("} {
+        set tree [parse_or]
+        if {[peek] ne ")"} {
+            error "function '$function_text': no ) to close a ("
+        }
+        incr function_at
+    } elseif {$token in {0 1}} {
+        set tree [list const $token]
+    } elseif {[regexp {^[A-Za-z_]} $token]} {
+        set tree [list pin $token]
+    } elseif {$token eq ""} {
+        error "function '$function_text' ends too soon"
+    } else {
+        error "function '$function_text': unexpected '$token'"
+    }
+    while {[peek] eq "'"} {
+        incr function_at
+        set tree [list not $tree]
+    }
+    return $tree
+}
+
+proc char::liberty::function_pins {tree} {
+    switch -- [lindex $tree 0] {
+        pin {return [list [lindex $tree 1]]}
+        const {return {}}
+        not {return [function_pins [lindex $tree 1]]}
+        default {
+            return [lsort -unique [concat [function_pins [lindex $tree 1]] [function_pins [lindex $tree 2]]]]
+        }
+    }
+}
+
+# 0 or 1 for levels, a dict of pin to 0 or 1
+proc char::liberty::evaluate {tree levels} {
+    switch -- [lindex $tree 0] {
+        pin {
+            set pin [lindex $tree 1]
+            if {![dict exists $levels $pin] || [dict get $levels $pin] ni {0 1}} {
+                error "function needs a level of $pin"
+            }
+            return [dict get $levels $pin]
+        }
+        const {return [lindex $tree 1]}
+        not {return [expr {![evaluate [lindex $tree 1] $levels]}]}
+        and {return [expr {[evaluate [lindex $tree 1] $levels] && [evaluate [lindex $tree 2] $levels]}]}
+        or {return [expr {[evaluate [lindex $tree 1] $levels] || [evaluate [lindex $tree 2] $levels]}]}
+        xor {return [expr {[evaluate [lindex $tree 1] $levels] != [evaluate [lindex $tree 2] $levels]}]}
+    }
+    error "no function node [lindex $tree 0]"
+}
+
+# the same function as a Verilog expression; a binary operand of another
+# operator is bracketed, since Verilog binds & before ^
+proc char::liberty::verilog {tree} {
+    set kind [lindex $tree 0]
+    switch -- $kind {
+        pin {return [lindex $tree 1]}
+        const {return 1'b[lindex $tree 1]}
+        not {
+            set inner [lindex $tree 1]
+            set text [verilog $inner]
+            return [expr {[lindex $inner 0] in {and or xor} ? "~($text)" : "~$text"}]
+        }
+    }
+    set operator [dict get {and & or | xor ^} $kind]
+    set parts [list]
+    foreach operand [lrange $tree 1 2] {
+        set text [verilog $operand]
+        if {[lindex $operand 0] in {and or xor} && [lindex $operand 0] ne $kind} {
+            set text ($text)
+        }
+        lappend parts $text
+    }
+    return [join $parts " $operator "]
+}

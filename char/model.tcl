@@ -39,7 +39,7 @@ proc char::model::constraints {name cell pin constraints} {
 proc char::model::cell {name cell area capacitance leakage tables constraints} {
     variable pg_pins
     set clock [dict get $cell clock]
-    set rails [dict get $cell rails]
+    set rails [dict get $cell pairs]
 
     set pins [list]
     foreach pin [dict get $cell inputs] {
@@ -49,7 +49,7 @@ proc char::model::cell {name cell area capacitance leakage tables constraints} {
         set measured [dict get $capacitance $pin]
         set entry [dict create name $pin capacitance [dict get $measured capacitance] \
             rise_capacitance [dict get $measured rise] fall_capacitance [dict get $measured fall]]
-        if {[dict exists $rails $pin]} {
+        if {$pin in $rails} {
             dict set entry direction input
             dict set entry timing [constraints $name $cell $pin $constraints]
         } else {

@@ -32,7 +32,12 @@ proc char::reduce::tables {cell slews loads figures} {
                     set values [lmap number [dict get $arc vectors] {
                         expr {[figure $figures ${quantity}_${pin}_${edge}_v${number}_s${slew}_l$load] * $scale}
                     }]
-                    lappend row [greatest $values "$quantity of $pin $edge at $slew $load"]
+                    set value [greatest $values "$quantity of $pin $edge at $slew $load"]
+                    if {$quantity eq "delay" && $value <= 0} {
+                        error "the slowest $edge delay of $pin at slew $slew and load $load is\
+                            [format %.4g $value] ns, and a table delay must be positive"
+                    }
+                    lappend row $value
                 }
                 lappend rows $row
             }
@@ -127,6 +132,27 @@ proc char::reduce::bracket {probes what} {
         }
     }
     return [list [lindex $sorted $last 0] [lindex $sorted [expr {$last + 1}] 0]]
+}
+
+# setup and hold of each rail (ns), the greatest over its side states; found
+# holds kind, rail and side to the least t that passes and the greatest
+# that fails
+proc char::reduce::constraints {cell found} {
+    set kept [dict create]
+    foreach kind {setup hold} {
+        foreach rail [dict get $cell pairs] {
+            set count [llength [::char::cells::sides_of $cell $rail]]
+            set values [list]
+            for {set side 0} {$side < $count} {incr side} {
+                if {![dict exists $found $kind $rail $side]} {
+                    error "no $kind of $rail under side state $side"
+                }
+                lappend values [lindex [dict get $found $kind $rail $side] 0]
+            }
+            dict set kept $kind $rail [greatest $values "$kind of $rail"]
+        }
+    }
+    return $kept
 }
 
 # count points from low to high, both included

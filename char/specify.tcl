@@ -79,7 +79,8 @@ proc char::specify::paths {cell pin} {
     return $found
 }
 
-# the data input and polarity of an output of the cell's ff
+# the polarity of an output of the cell's ff, and its next_state as the
+# path's data source
 proc char::specify::data_of {cell output} {
     set name [lindex [dict get $cell names] 0]
     set storage [::char::liberty::children $cell ff]
@@ -87,9 +88,9 @@ proc char::specify::data_of {cell output} {
         error "$name: a specify path needs exactly one ff group"
     }
     set storage [lindex $storage 0]
-    set data [::char::liberty::attribute $storage next_state]
-    if {![regexp {^\w+$} $data]} {
-        error "$name: next_state '$data' is not a single pin"
+    set next_state [::char::liberty::attribute $storage next_state]
+    if {[catch {::char::liberty::verilog [::char::liberty::expression $next_state]} data]} {
+        error "$name: next_state: $data"
     }
     set function [::char::liberty::attribute [::char::liberty::child $cell pin $output] function]
     lassign [dict get $storage names] state inverse

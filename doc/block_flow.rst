@@ -1,9 +1,27 @@
 Block flow
 ==========
 
-A block of the library is placed and routed by OpenROAD on sbl16t rows and written to GDS by Magic from the routed DEF and the cells' own layouts. The power grid carries five nets. VPWR and VGND run on the met1 rails of the rows, PC, PC_B and VCC on met3 straps laid over the met3 covers of the cells' tracks, and vertical met4 straps join the rows for all five. Until the min and second-min finder exists, the flow runs on the test block sbl_chain, a chain of 40 sbl_buf_x2 and sbl_buf_x2_pcb on alternating phases that also holds one instance of every other row cell (block/chain.tcl).
+A block of the library is placed and routed by OpenROAD on sbl16t rows and written to GDS by Magic from the routed DEF and the cells' own layouts. The power grid carries five nets. VPWR and VGND run on the met1 rails of the rows, PC, PC_B and VCC on met3 straps laid over the met3 covers of the cells' tracks, and vertical met4 straps join the rows for all five. Until the min and second-min finder exists, the flow runs on the test block sbl_chain, a chain of 40 gates on alternating phases that holds every row cell (block/chain.tcl). Each logic function of the library takes two neighbouring stages of the chain, its base cell on PC and its twin on PC_B. sbl_and2_x1 takes the previous stage's rails on both inputs, so it passes the value on, and the B inputs of sbl_xor2_x1 and its twin come from block inputs of their own (b_stageN and b_stageN_n). The other stages are buffer twins, and the tap and fill cells are placed once each by the netlist and again by the flow.
 
-Every figure on this page comes from ``make block``, run on 2026-12-20 with OpenROAD 26Q2 and Magic 8.3.629, unless its paragraph names another run. The flow runs OpenROAD on one thread and gave the same DEF on three runs.
+The figures of the sections below come from ``make block`` on the chain of 40 buffer twins alone, run on 2026-12-20 with OpenROAD 26Q2 and Magic 8.3.629, unless their paragraph names another run. The flow runs OpenROAD on one thread and gave the same DEF on three runs. The chain with the two-input gates gave the figures in the table below (``make block``, 2026-12-20, build/block/flow.log), and signoff's routed check passed on it.
+
+.. list-table:: The test block with sbl_and2_x1, sbl_xor2_x1 and their twins
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Floorplan
+     - 7 rows of 74 sites, core 34.04 by 38.08 um, die 45.08 by 48.96 um
+   * - Cells of the netlist
+     - 575.55 um2, utilisation 0.444, 0.488 with the taps
+   * - Instances
+     - 36 buffers, the 4 gates, 24 sbl_tap and 64 fill cells
+   * - Global routing, usage of met1, met2, met3, met4
+     - 5.28%, 0, 9.17%, 18.38%, no overflow
+   * - Detailed routing
+     - 0 violations after 11 in the first iteration, 502 um of wire (330 um of met1, 67 um of met2, 70 um of met3, 34 um of met4) and 285 vias
+   * - signoff routed
+     - 14 of 14 items passed (``signoff run signoff/sbl.toml``, 2026-12-20)
 
 Steps
 -----

@@ -132,7 +132,7 @@ After the template, the buffer pair, the routed test chain and the Liberty model
      - The six central cells cannot route in the min and second-min block before the other cells exist, since that block also needs sbl_mux2_x1, the sbl_ao21_x1 twins and sbl_buf_x4.
      - medium
      - The central cells route in the test block first, sbl_cmp4_x1 is drawn before the gates that drive it, and the min and second-min block follows the remaining cells.
-     - signoff routed on the test block as each central cell joins it. Not built yet: the central cells after the buffer pair (library:review:R15).
+     - signoff routed on the test block as each central cell joins it: the buffer pair, sbl_and2_x1 and sbl_xor2_x1 route there now (doc/block_flow.rst). Not built yet: sbl_cmp4_x1, sbl_in_x1 and sbl_out_x1 (library:review:R15).
    * - R16
      - VCC must sink current. With held data a cascade returns net charge to VCC at tt, and a supply that can only source lets VCC climb until a spacer rail rests above the highest 0 of the output levels. A header per row has no place, because every row cell carries the same VCC track.
      - medium

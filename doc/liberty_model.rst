@@ -20,7 +20,7 @@ The base cell taps PC and the twin taps PC_B. In the twin every PC below reads P
    * - clocked_on
      - ``"PC"``
    * - next_state
-     - ``"A"``
+     - the cell's function of its true rails: ``"A"``, ``"A & B"``, ``"A ^ B"``
    * - clear
      - ``"!PC"``
    * - preset
@@ -34,7 +34,7 @@ The base cell taps PC and the twin taps PC_B. In the twin every PC below reads P
    * - Pin
      - Direction
      - Attributes
-   * - A, A_N
+   * - A, A_N (and B, B_N of the two-input gates)
      - input
      - capacitance, rise_capacitance and fall_capacitance, setup_rising and hold_falling arcs to PC
    * - PC
@@ -75,12 +75,12 @@ PC and PC_B are inout because the LEF declares the tracks ``DIRECTION INOUT`` wi
      - clear
      - positive_unate
      - cell_fall, fall_transition
-   * - A, A_N
+   * - every data rail
      - PC
      - setup_rising
      -
      - rise_constraint, fall_constraint
-   * - A, A_N
+   * - every data rail
      - PC
      - hold_falling
      -
@@ -100,19 +100,21 @@ The cell's entry in signoff/sbl.toml sets the following keys, beside ``bias = {V
      - Value
      - Reason
    * - legal
-     - ``"A ^ A_N"``
+     - ``"A ^ A_N"``, and ``"(A ^ A_N) & (B ^ B_N)"`` for two inputs
      - the two rails of a value switch together, and both high never occurs
    * - levels
      - ``{Y = ["vcc + 0.1", "0.9 * vdd"], Y_N = ["vcc + 0.1", "0.9 * vdd"]}``
      - while the phase is low a rail rests at VCC (0.500 V in every run here), so the highest 0 lies 0.1 V above it, and the lowest 1 is the swing limit of the specification
    * - vectors
-     - the 15 vectors below
+     - the 15 vectors below, or the 19 of a two-input gate (Gates with several inputs)
      - the inputs move as in a cascade
    * - corner lib
      - ``lib/sbl_tt.lib``, ``lib/sbl_ss.lib``
      - added to the corners of signoff/sbl.limits.toml from signoff/sbl.toml
 
 ``legal``, ``levels`` and ``vectors`` are set in each SBL cell's [[cell]] entry and not in [library], because signoff fails a ``levels`` key that names a pin which a cell of that entry lacks, and the physical cells have no Y.
+
+The three keys are written from the cell's description in char/cells.tcl by ``tclsh char/entry.tcl ?-out FILE? CELL ...``, which prints a [[cell]] entry with the name and the three keys. It takes the levels from the limits that the characteriser judges setup and hold by (0.9 of vdd, VCC plus 0.1 V), and refuses a description that the checker refuses. tests/char.test compares these keys with those of every cell that both signoff/sbl.toml and char/cells.tcl name, so the sequence that signoff drives and the one that the characteriser walks cannot drift apart.
 
 These keys are in signoff/sbl.toml together with the Liberty files. Without a Liberty group signoff reads the pin directions from the Verilog model, takes the inout PC and PC_B as outputs and refuses a vector that sets them (``vectors holds 'PC=1'; write PIN=0 or PIN=1, of A A_N``, scratch_model_ext_ff_nolib).
 
@@ -169,6 +171,305 @@ These keys are in signoff/sbl.toml together with the Liberty files. Without a Li
      - the pass-through track falls
 
 In the configuration each vector is a string such as ``"PC=1 A=0"``. signoff starts every input at 0, holds each vector for one step, and judges the outputs 0.9 step after each vector. Liberty's function is judged only in the six steps where PC is high and a value has been captured, because Liberty states no level while clear and preset are both active. The Verilog model is judged in the 14 steps from vector 2 on.
+
+Gates with several inputs
+-------------------------
+
+A gate with several dual-rail inputs is modelled in the same way. Its ff captures the cell's function of the true rails, and every data rail has its own setup_rising and hold_falling arcs to the phase. char/cells.tcl describes each cell by the keys below. The buffer is written out in full, as it was settled. A gate gives only pairs, next_state and sides, and ``char::cells::gate`` writes the rest, so that a wider gate (sbl_ao21_x1, sbl_mux2_x1, sbl_cmp4_x1) needs no more than these three keys.
+
+.. list-table:: Description of a cell in char/cells.tcl
+   :header-rows: 1
+
+   * - Key
+     - Holds
+     - sbl_and2_x1
+   * - clock, through
+     - the tapped track and the pass-through track
+     - PC, PC_B
+   * - inputs, outputs
+     - the ports driven and the ports measured
+     - A A_N B B_N PC PC_B, and Y Y_N
+   * - functions
+     - the state variable that each output shows
+     - Y IQ, Y_N IQN
+   * - next_state
+     - the function of the true rails, in Liberty's syntax
+     - A & B
+   * - pairs
+     - each data input as its true and its false rail
+     - A A_N B B_N
+   * - sides
+     - for each pair, the side states under which its setup and hold are measured
+     - A {{B 1}}, B {{A 1}}
+   * - sequence
+     - the vectors, each as the pins it sets, every input starting at 0
+     - the 19 vectors below
+   * - arcs
+     - the vectors at which each output's rise and fall are measured
+     - see Arcs of the gates
+   * - leakage
+     - the three vectors whose states give the leakage_power groups
+     - 17, 13 and 14
+
+A twin is its base cell's description with PC and PC_B exchanged. The characteriser and char/entry.tcl refuse a description in which
+
+* a key is missing, or next_state names a pin that is no true rail,
+* a vector sets a pin twice, sets a pin that is no input, or sets a level other than 0 or 1,
+* after some vector a pair has both rails high, has both low while the phase is low, or has one high while the phase is high, or a vector moves a data rail without moving the phase,
+* a side state does not set every other true rail once, or leaves the output the same for both values of its pair,
+* a rise arc names a vector that does not raise the phase or that captures a 0 on its output, or a fall arc names a vector that does not lower the phase after its output captured a 1, or does not take its output both to 0 and to VCC, or an output has other than one arc each way,
+* the leakage states are not three different vectors, or an input is not moved both ways,
+* a value of the inputs is never captured, never captured twice running, or never followed by another value.
+
+Sequence of a gate
+~~~~~~~~~~~~~~~~~~
+
+A gate takes every value of its inputs in turn, from all rails false upwards with the first pair as the most significant bit, and captures each value twice, so that each is held once (captured twice running) and toggled once (followed by another). The data rails return to the spacer as the phase rises and the next value arrives as it falls. The sequence ends with its first value and then moves the pass-through track alone, as the buffer's does. A gate of n pairs has 2^(n + 2) + 3 vectors, 19 for two inputs. For the eight pairs of sbl_cmp4_x1 that would be 1027, and its values will have to be chosen.
+
+.. list-table:: Input sequence of sbl_and2_x1 and sbl_xor2_x1 (in the twins PC and PC_B are exchanged)
+   :header-rows: 1
+
+   * - Vector
+     - Pins set
+     - Value (A B)
+     - Y of sbl_and2_x1
+     - Y of sbl_xor2_x1
+   * - 1
+     - A_N=1 B_N=1
+     - starts with 00 on the rails
+     -
+     -
+   * - 2
+     - PC=1 A_N=0 B_N=0
+     - captures 00
+     - 0
+     - 0
+   * - 3
+     - PC=0 A_N=1 B_N=1
+     - 00 arrives
+     -
+     -
+   * - 4
+     - PC=1 A_N=0 B_N=0
+     - captures 00
+     - 0
+     - 0
+   * - 5
+     - PC=0 A_N=1 B=1
+     - 01 arrives
+     -
+     -
+   * - 6
+     - PC=1 A_N=0 B=0
+     - captures 01
+     - 0
+     - 1
+   * - 7
+     - PC=0 A_N=1 B=1
+     - 01 arrives
+     -
+     -
+   * - 8
+     - PC=1 A_N=0 B=0
+     - captures 01
+     - 0
+     - 1
+   * - 9
+     - PC=0 A=1 B_N=1
+     - 10 arrives
+     -
+     -
+   * - 10
+     - PC=1 A=0 B_N=0
+     - captures 10
+     - 0
+     - 1
+   * - 11
+     - PC=0 A=1 B_N=1
+     - 10 arrives
+     -
+     -
+   * - 12
+     - PC=1 A=0 B_N=0
+     - captures 10
+     - 0
+     - 1
+   * - 13
+     - PC=0 A=1 B=1
+     - 11 arrives
+     -
+     -
+   * - 14
+     - PC=1 A=0 B=0
+     - captures 11
+     - 1
+     - 0
+   * - 15
+     - PC=0 A=1 B=1
+     - 11 arrives
+     -
+     -
+   * - 16
+     - PC=1 A=0 B=0
+     - captures 11
+     - 1
+     - 0
+   * - 17
+     - PC=0 A_N=1 B_N=1
+     - 00 arrives
+     -
+     -
+   * - 18
+     - PC_B=1
+     - the pass-through track rises alone
+     -
+     -
+   * - 19
+     - PC_B=0
+     - the pass-through track falls
+     -
+     -
+
+Y_N is the complement of Y while PC is high, and both are 0 while it is low.
+
+Arcs of the gates
+~~~~~~~~~~~~~~~~~
+
+The rising_edge arc of an output is measured at every vector that captures a 1 on it, and its clear arc at the fall of PC that follows each of them. That fall takes the output to VCC when the value that arrives gives it a 1 again, and to 0 otherwise. Each entry of a table is the slowest of these ways, since signoff requires a delay to be that of the slowest side state that its ``when`` allows, and these arcs have no ``when``. The same holds for the transition and energy tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Y rise
+     - Y fall
+     - Y_N rise
+     - Y_N fall
+   * - sbl_and2_x1
+     - 14, 16
+     - 15 (to VCC), 17 (to 0)
+     - 2, 4, 6, 8, 10, 12
+     - 3, 5, 7, 9, 11 (to VCC), 13 (to 0)
+   * - sbl_xor2_x1
+     - 6, 8, 10, 12
+     - 7, 9, 11 (to VCC), 13 (to 0)
+     - 2, 4, 14, 16
+     - 3, 15, 17 (to VCC), 5 (to 0)
+
+A way can have a negative delay. In vector 17 of sbl_and2_x1 A_N and B_N rise with the falling phase at the table's slew, and the two parallel pull-down devices take Y below 50% of VPWR before PC crosses 50% at the slews of 0.7 and 1 ns. The table keeps the slowest way, which is positive, and the characteriser refuses a table entry that is not.
+
+Leakage states of the gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three states follow the rule that gives the buffer's three: the last vector that lowers the phase, the first vector in which the phase is low and Y has the other value, and the first vector that captures a 1 on Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Phase low, last value
+     - Phase low, Y the other way
+     - Phase high, 1 captured on Y
+   * - sbl_buf_x2
+     - 13, ``A & !A_N & !PC``
+     - 3, ``!A & A_N & !PC``
+     - 2, ``!A & !A_N & PC``
+   * - sbl_and2_x1
+     - 17, ``!A & A_N & !B & B_N & !PC``
+     - 13, ``A & !A_N & B & !B_N & !PC``
+     - 14, ``!A & !A_N & !B & !B_N & PC``
+   * - sbl_xor2_x1
+     - 17, ``!A & A_N & !B & B_N & !PC``
+     - 5, ``!A & A_N & B & !B_N & !PC``
+     - 6, ``!A & !A_N & !B & !B_N & PC``
+
+Side states of setup and hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A rail's setup and hold are measured with the other pairs at side values under which that rail decides the output. Their true and false rails are held at full swing through the whole transient, and the pair under test moves as for the buffer. Under such a side state no network conducts while the pair under test is at the spacer, since a network that conducted would give the output the same value for both values of the pair, so the rail under test alone decides when the output turns. The side states are stated in char/cells.tcl and the checker refuses one under which the pair does not decide the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - A and A_N
+     - B and B_N
+     - Table of the rail
+   * - sbl_and2_x1
+     - B = 1
+     - A = 1
+     - the one search
+   * - sbl_xor2_x1
+     - B = 0 and B = 1
+     - A = 0 and A = 1
+     - the greater of the two searches
+
+At 0 the other input of sbl_and2_x1 holds the output at 0 whatever the rail does, so it has one side state. Each side state of sbl_xor2_x1 is searched on its own, and the pin's table holds the greater figure. A pin's rise_constraint is its own rail's figure and its fall_constraint its partner's, as for the buffer.
+
+Runs of the gates
+~~~~~~~~~~~~~~~~~
+
+The gates were first characterised on their schematic netlists (build/cdl/CELL.cdl copied to build/scratch_char/sch, with 0.5 fF on the pass-through track, which has no device in a schematic and would fail the capacitance range), without the max_capacitance decks. That trial found the four things that the characteriser now handles: a way with a negative delay, delays past 2 ns at the heavy end of the grid at ss, a first step round too short for an output to cross, and holds below the buffer's window at ss.
+
+They were then characterised on the netlists that ``signoff extract build/scratch_char/sbl.toml CELL`` wrote, and the committed Liberty comes from ``make liberty`` on the netlists of ``signoff extract signoff/sbl.toml CELL``, with the four gates in SBL_CELLS of the Makefile and the ss grid that ends at 10 fF (2026-12-20). That run held 777 decks and took 3 min 22 s with eight at once, on a machine shared with other runs. The deck times add up to 1518 s, 1017 s for the decks of the gates, 80 s for those of the buffer pair and 421 s for the 22 max_capacitance decks, which now hold a cascade for each of the six cells. On two cores the stage would take about 13 min, past its estimate of 8 min and well inside the 60 minutes of the whole run. The arcs decks of the gates, whose walks reach vector 17, are the first place to cut when more cells join.
+
+.. list-table:: Figures of the extracted gates (build/char/summary.txt and lib/), base cell and twin
+   :header-rows: 1
+
+   * - Figure
+     - sbl_and2_x1, tt
+     - sbl_and2_x1, ss
+     - sbl_xor2_x1, tt
+     - sbl_xor2_x1, ss
+   * - steps at the five loads (ns)
+     - 2, 2, 2.36, 3.93, 6.35
+     - 5.64, 7.33, 9.04, 10.75, 12.47
+     - 2, 2, 2.36 to 2.37, 3.89, 6.20 to 6.21
+     - 5.87 to 5.88, 7.50, 9.18 to 9.19, 10.84 to 10.86, 12.52 to 12.53
+   * - setup, over rails and side states (ps)
+     - 188 to 196
+     - 249 to 266
+     - 202 to 219
+     - 276 to 302
+   * - hold, over rails and side states (ps)
+     - -478 to -380
+     - -607 to -501
+     - -745 to -690
+     - -749 to -699
+   * - leakage states (pW)
+     - 3.60, 3.62, 2.93
+     - 0.011, 0.011, 0.48
+     - 3.33, 3.33, 2.70
+     - 0.012, 0.012, 0.49
+   * - max_capacitance of Y (fF)
+     - 19.6
+     - 6.43 to 6.44
+     - 22.0
+     - 8.72 to 8.75
+
+On the earlier grid, whose ss loads reached 35 fF, the largest step at ss was 33.8 ns, set by the clear arc of Y of sbl_and2_x1 to VCC at 35 fF (3.46 ns and a 4.02 ns transition), and the first round at 2 ns could not reach it. The setups differ between the side states of sbl_xor2_x1 by up to 9 ps and its holds by up to 35 ps, and the table keeps the worse of each.
+
+``signoff run signoff/sbl.toml`` on 2026-12-20, with the four gates in the configuration, their [[cell]] entries from ``tclsh char/entry.tcl`` and the specify blocks that ``make update-specify`` wrote from lib/sbl_tt.lib, passed logic 49 of 49, liberty 74 of 74 and arcs 225 of 225 items, those of the buffer pair and the physical cells included. The gates' share was as follows, the same counts as in the scratch run on build/scratch_char/sbl.toml before them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - sbl_and2_x1 and its twin
+     - sbl_xor2_x1 and its twin
+   * - logic
+     - 16 of 16 passed, 4 a cell and corner
+     - 16 of 16 passed
+   * - liberty
+     - 22 of 22 passed, the specify items included
+     - 22 of 22 passed
+   * - arcs
+     - 77 of 77 passed, 19 or 20 a cell and corner
+     - 78 of 78 passed
+
+signoff measures every way of an arc, and its ngspice range for the clear arc of Y_N of sbl_xor2_x1_pcb at tt, 0.7 ns and 5 fF ran from -34.7 ps, a negative way, to the table's 460.8 ps. It notes that the constraints were not simulated. ``tclsh tests/all.tcl -file char_check.test`` on the committed lib/ passed all 194 cases, 192 of them simulations, and with every setup and hold of the scratch libraries halved or doubled (CHAR_CHECK_LIB=build/scratch_char/lib) it failed 96 cases each time, each setup or hold of every cell, corner, rail and side state on the side that the change moves.
+
+An earlier signoff run on the same libraries failed 14 arcs items of sbl_and2_x1 and its twin (slews 11 to 19% off, a leakage state by a factor of 1.54), because the layout of sbl_and2_x1 had changed and been extracted again after that characterisation. The figures above come from netlists that were copied before the run and compared with build/extracted after the signoff run.
 
 Cascade
 -------
@@ -295,7 +596,7 @@ Library header
      - 0, 1, 0, 0, 0, 0
    * - lu_table_template (phase_by_load)
      - variable_1 input_net_transition with index_1 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, and variable_2 total_output_net_capacitance with index_2 0.002, 0.005, 0.01, 0.02, 0.035
-     - the same
+     - the same index_1, and index_2 0.002, 0.004, 0.006, 0.008, 0.01
 
 Every cell states each of its own figures, so no default is ever used, and a cell that lacks a figure must fail the characteriser. signoff's liberty check requires nom_voltage and nom_temperature (and the default operating conditions) to equal the corner's vdd and temp, and VCC's voltage_map to equal the biased 0.5 V.
 
@@ -378,9 +679,11 @@ signoff does not simulate these, so their definitions are the project's. Each is
 * setup_rising. Start from the other value (vector 1 with the other rail set), raise PC one step later while that rail returns to the spacer, and lower PC a step after that with the inputs still at the spacer, so that the captured rail is left floating. The rail under test then rises t before PC's next 50% rising crossing and returns to the spacer at that crossing. The cell captures when, 0.9 step after the crossing, the rail that should be high is at least 0.9 of vdd and the other at most VCC + 0.1 V. The setup is the least t that captures, searched from 0 to 1 ns on a 0.1 ns grid and refined three times in eight steps.
 * hold_falling. Capture the other value and leave the inputs at the spacer while PC is high. Lower PC, and raise the rail under test t after PC's 50% falling crossing. The cell holds when the rail that must stay low never exceeds VCC + 0.1 V. The hold is the least t that holds, searched from -0.5 to 0.5 ns in the same way. It is negative, because a value that arrives shortly before the phase starts to fall is too late to turn the boost pair over.
 
+A first round that already passes at the start of its window, or still fails at its end, is followed by a first round in the next window of the same width that way, at most three times, and the probes of every round are kept. The buffer's searches stay in their windows. The holds of the two-input gates lie below -0.5 ns, where the next window (-1.5 to -0.5 ns) holds them. In a gate the other pairs hold a side state throughout (Side states of setup and hold), and each side state is searched on its own.
+
 On the extracted buffer the setup is 185 to 186 ps at tt and 245 to 248 ps at ss, and the hold is -368 to -367 ps at tt and -488 to -487 ps at ss, over both rails of both cells (build/char/summary.txt of the runs in Characteriser). The greatest t that fails lies 0.3 ps below each. The setup depends strongly on the slews, so a two-by-two table would be the first refinement.
 
-tests/char_check.test simulates each of them again on the committed libraries, at both corners, for both cells and both rails. It reads the scalar from lib/sbl_CORNER.lib, moves it by 30% of its size to each side, and builds its own transients from the definitions above. A setup of 1.3 times the figure must capture and one of 0.7 times must not, and a hold 30% of its size later than the figure must hold and one 30% earlier must not. All 32 cases behaved so (``tclsh tests/all.tcl``). Every capture left the high rail at vdd and the other under 10 nV, and every miss the reverse. A hold that holds kept the quiet rail at 0.51 V or less, and one that fails lifted it to 0.81 to 1.29 V. The same test with the setups or holds of the libraries doubled or halved failed 8 of its 32 cases each time, one for every cell, corner and rail, so it tells a factor of 2. It also fails any constraint of a data pin that is not setup_rising or hold_falling.
+tests/char_check.test simulates each of them again on the committed libraries, at both corners, for every SBL cell, rail and side state. With ``CHAR_CHECK_LIB=DIR`` it reads DIR/sbl_CORNER.lib instead, to check a run before it is committed. It takes the output that each rail raises from the Liberty's next_state and functions, and the side states from char/cells.tcl. It reads the scalar from lib/sbl_CORNER.lib, moves it by 30% of its size to each side, and builds its own transients from the definitions above. A setup of 1.3 times the figure must capture and one of 0.7 times must not, and a hold 30% of its size later than the figure must hold and one 30% earlier must not. In a gate with several side states the safe case must pass under each of them, and the unsafe case must fail under at least one, the one that set the figure. For the buffer pair all 32 cases behaved so (``tclsh tests/all.tcl``). Every capture left the high rail at vdd and the other under 10 nV, and every miss the reverse. A hold that holds kept the quiet rail at 0.51 V or less, and one that fails lifted it to 0.81 to 1.29 V. The same test with the setups or holds of the libraries doubled or halved failed 8 of its 32 cases each time, one for every cell, corner and rail, so it tells a factor of 2. It also fails any constraint of a data pin that is not setup_rising or hold_falling.
 
 Energy
 ~~~~~~
@@ -499,7 +802,7 @@ char/char.tcl measures every figure above on build/extracted/CELL.spice at tt an
      - build/mag/CELL.mag, cdl/CELL.cdl
    * - liberty (build/lib/sbl_tt.lib and build/lib/sbl_ss.lib)
      - ``tclsh char/char.tcl -corners "tt ss" -cells "CELL ..."``
-     - the extracted netlists, char/\*.tcl but specify.tcl, bench/measure.tcl, bench/cascade.sp, bench/cascade_body.sp, bench/cascade_post.tcl, signoff/sbl.limits.toml and lef/CELL.lef
+     - the extracted netlists, char/\*.tcl but specify.tcl and entry.tcl, bench/measure.tcl, bench/cascade.sp, bench/cascade_body.sp, bench/cascade_post.tcl, bench/cascade_cells.tcl, signoff/sbl.limits.toml and lef/CELL.lef
    * - update-lib
      - copies build/lib/sbl_tt.lib and build/lib/sbl_ss.lib to lib/
      - liberty
@@ -507,7 +810,9 @@ char/char.tcl measures every figure above on build/extracted/CELL.spice at tt an
      - ``tclsh char/specify.tcl -lib lib/sbl_tt.lib CELL ...``
      - lib/sbl_tt.lib
 
-CHAR_JOBS sets how many ngspice runs go at once. It defaults to one a core (nproc), and each run has one thread. The first line of each Liberty file names char/char.tcl and the deck folder, and the first line of each Verilog model names char/specify.tcl and lib/sbl_tt.lib. The specify block holds the posedge path of each output from the rising_edge cell_rise, the negedge path from the clear cell_fall, both the middle entries of their tables (0.2 ns and 0.01 pF), and the $setup and $hold of each data pin, the greater of its rise and fall constraints. Each line names its table entry in a comment.
+CHAR_JOBS sets how many ngspice runs go at once. It defaults to one a core (nproc), and each run has one thread. The first line of each Liberty file names char/char.tcl and the deck folder, and the first line of each Verilog model names char/specify.tcl and lib/sbl_tt.lib. The specify block holds the posedge path of each output from the rising_edge cell_rise, the negedge path from the clear cell_fall, both the middle entries of their tables (0.2 ns and 0.01 pF), and the $setup and $hold of each data pin, the greater of its rise and fall constraints. The data source of each path is the ff's next_state written in Verilog (``(posedge PC => (Y +: A & B))``), bracketed where Verilog binds its operators otherwise than Liberty. Each line names its table entry in a comment.
+
+The Verilog models of the gates (verilog/sbl_and2_x1.v, verilog/sbl_xor2_x1.v and their twins) follow the buffer's. Each pair keeps its last valid value while the phase is low (x for both rails high, the last value through a spacer), the function is evaluated on the rising edge of the phase, and both rails are 0 while the phase is low.
 
 Decks
 ~~~~~
@@ -522,7 +827,7 @@ Each deck is one ngspice run of one cell at one corner, in build/char/CORNER/CEL
      - Starts after
    * - step_lL_rN
      - every arc way at the first slew and load L, round N
-     - the first round at once, at 2 ns. A round follows while the step that its figures give differs from the step it used by more than 0.5%, for at most 8 rounds. Load 0 settles first, since its step sets abstol.
+     - the first round at once, at 2 ns. A round follows while the step that its figures give differs from the step it used by more than 0.5%, for at most 8 rounds. A round whose run ended before an output crossed its threshold, and that failed in no other way, is followed by one at four times its step. Load 0 settles first, since its step sets abstol.
    * - arcs_Y_lL, arcs_Y_N_lL
      - the arcs of one output at the other five slews and load L
      - the settled step of load L
@@ -532,8 +837,8 @@ Each deck is one ngspice run of one cell at one corner, in build/char/CORNER/CEL
    * - leakage
      - the DC power of the three leakage states
      - pins, whose walks give the node sets
-   * - setup_RAIL_rN, hold_RAIL_rN
-     - the probes of one round of a search, 11 in the first and 6 in each of three refinements
+   * - setup_RAIL_sS_rN, hold_RAIL_sS_rN, and setup_RAIL_sS_wK_r0 for a moved window
+     - the probes of one round of a search under side state S, 11 in the first (10 in a moved window) and 6 in each of three refinements
      - the settled step of load 0, then the round before
    * - cascade/lL, in build/char/CORNER/cascade/lL
      - the cascade deck of bench/cascade.sp with L fF of extra load, both cells under test at once (Maximum capacitance)
@@ -546,8 +851,8 @@ The runner starts the waiting deck with the largest cost first, the cost being t
 
    * - Kind
      - Range
-   * - delay
-     - above 0 and below 2 ns
+   * - delay (of one way; a table entry must be positive)
+     - above -1 and below 2 ns
    * - slew
      - above 0 and below 4 ns
    * - capacitance
@@ -564,6 +869,8 @@ The runner starts the waiting deck with the largest cost first, the cost being t
      - 0 to 100 fF
 
 The steps settled at 2, 2, 2, 2.32 and 3.77 ns at tt and 2.47, 3.64, 5.66, 9.77 and 15.9 ns at ss for the five loads (build/char/summary.txt), in 7 step decks a cell at tt and 12 at ss. The largest delay at ss, 1.98 ns of the clear arc at 1 ns and 35 fF, lies inside the delay range.
+
+A delay past one period of the power-clock (2 ns) or a slew past two is not a figure of that kind. The x1 gates reach that at the heavy end of the old grid at ss, whose 35 fF is several times their max_capacitance: the clear arc of Y of sbl_and2_x1 to VCC, through the two series devices of its pull-up, took 2.03 ns at 20 fF at ss in the schematic trial and 3.46 ns at 35 fF on the extracted cell. The load grid at ss therefore ends at 10 fF, above every cell's max_capacitance there, and is finer below it (Library header). A delay of one way may be negative down to -1 ns, since no edge of the grid starts more than 0.84 ns before its centre (Arcs of the gates).
 
 Deck times
 ~~~~~~~~~~

@@ -38,6 +38,22 @@ test chain-1.3 {a new row cell in the LEF folder joins the netlist} -body {
     list [chain::missing $text [chain::row_cells $folder]] [regexp -line {^    sbl_new_x1 sbl_new_x1_0 \(\);$} $text]
 } -result {{} 1}
 
+test chain-1.4 {each logic function joins the chain on both phases, its inputs wired as listed} -body {
+    set cells {sbl_buf_x2 sbl_buf_x2_pcb sbl_and2_x1 sbl_and2_x1_pcb sbl_xor2_x1 sbl_xor2_x1_pcb sbl_tap}
+    set text [chain::netlist 8 $cells]
+    list [chain::missing $text $cells] \
+        [regexp -all -inline -line {^    sbl_(?:and2|xor2)\S* stage\d \(.*\)} $text] \
+        [regexp -inline -line {^module .*$} $text]
+} -result {{} {{    sbl_and2_x1 stage2 (.A(rail[2]), .A_N(rail_n[2]), .B(rail[2]), .B_N(rail_n[2]), .Y(rail[3]), .Y_N(rail_n[3]))} {    sbl_and2_x1_pcb stage3 (.A(rail[3]), .A_N(rail_n[3]), .B(rail[3]), .B_N(rail_n[3]), .Y(rail[4]), .Y_N(rail_n[4]))} {    sbl_xor2_x1 stage4 (.A(rail[4]), .A_N(rail_n[4]), .B(b_stage4), .B_N(b_stage4_n), .Y(rail[5]), .Y_N(rail_n[5]))} {    sbl_xor2_x1_pcb stage5 (.A(rail[5]), .A_N(rail_n[5]), .B(b_stage5), .B_N(b_stage5_n), .Y(rail[6]), .Y_N(rail_n[6]))}} {{module sbl_chain (in, in_n, b_stage4, b_stage4_n, b_stage5, b_stage5_n, out, out_n);}}}
+
+test chain-2.8 {a logic function without its twin fails} -body {
+    chain::netlist 8 {sbl_buf_x2 sbl_buf_x2_pcb sbl_and2_x1}
+} -returnCodes error -result {sbl_and2_x1 and sbl_and2_x1_pcb must both be row cells, or neither}
+
+test chain-2.9 {a chain too short to keep a buffer pair beside the logic functions fails} -body {
+    chain::netlist 4 {sbl_buf_x2 sbl_buf_x2_pcb sbl_and2_x1 sbl_and2_x1_pcb sbl_xor2_x1 sbl_xor2_x1_pcb}
+} -returnCodes error -result {4 gates leave no buffer pair beside 2 logic functions}
+
 test chain-2.2 {an odd number of gates fails} -body {
     chain::netlist 3 {sbl_buf_x2 sbl_buf_x2_pcb}
 } -returnCodes error -match glob -result "*even number of gates*"

@@ -10,11 +10,18 @@ source [file join $root char char.tcl]
 file delete -force $work
 file mkdir $work
 
-set rails {A Y A_N Y_N}
+set cells {sbl_buf_x2 sbl_buf_x2_pcb sbl_and2_x1 sbl_and2_x1_pcb sbl_xor2_x1 sbl_xor2_x1_pcb}
 set margin 0.3
 
+# the libraries under test; CHAR_CHECK_LIB names another folder, such as
+# build/lib, to check a run before it is committed
+set libraries [file join $root lib]
+if {[info exists env(CHAR_CHECK_LIB)]} {
+    set libraries [file normalize $env(CHAR_CHECK_LIB)]
+}
+
 proc library {corner} {
-    char::liberty::read_file [file join $::root lib sbl_$corner.lib]
+    char::liberty::read_file [file join $::libraries sbl_$corner.lib]
 }
 
 # the one value of a scalar constraint table
@@ -52,6 +59,27 @@ proc first_step {cell} {
     return $step
 }
 
+# the output that goes high when a data rail arrives under a side state, by
+# the Liberty's next_state and the outputs' functions
+proc raised {cell pairs rail side} {
+    set storage [lindex [char::liberty::children $cell ff] 0]
+    set levels $side
+    foreach {true false} $pairs {
+        if {$rail in [list $true $false]} {
+            dict set levels $true [expr {$rail eq $true}]
+        }
+    }
+    set state [char::liberty::evaluate [char::liberty::expression [char::liberty::attribute $storage next_state]] $levels]
+    lassign [dict get $storage names] own inverse
+    foreach pin {Y Y_N} {
+        set function [char::liberty::attribute [char::liberty::child $cell pin $pin] function]
+        if {($function eq $own && $state) || ($function eq $inverse && !$state)} {
+            return $pin
+        }
+    }
+    error "no output goes high when $rail arrives with {$side}"
+}
+
 # PWL text of straight ramps {centre length target} from a level, which add
 # where they overlap and are clipped to 0 and 1
 proc pwl {vdd start ramps} {
@@ -77,10 +105,10 @@ proc pwl {vdd start ramps} {
 }
 
 # One transient of a setup or hold case: the other rail is captured a step
-# after the start and the phase falls a step later with the inputs at the
-# spacer (setup), or the phase falls from the capture (hold). All times in ns.
-proc case_lines {tag kind rail offset step clock vdd vcc} {
-    set other [expr {$rail eq "A" ? "A_N" : "A"}]
+# after the start and the phase falls a step later with the pair at the
+# spacer (setup), or the phase falls from the capture (hold). The other
+# pairs hold the side state throughout. All times in ns.
+proc case_lines {tag kind rail other side pairs offset step clock vdd high low} {
     set quick [expr {0.05 / 0.6}]
     set phase [expr {0.4 / 0.6}]
     set data [expr {0.2 / 0.6}]
@@ -96,39 +124,54 @@ proc case_lines {tag kind rail offset step clock vdd vcc} {
         dict lappend ramps $rail [list [expr {$edge + $offset}] $data 1]
         set end [expr {$edge + $step}]
     }
+    set starts [dict create $rail 0 $other 1 $clock 0]
+    foreach {true false} $pairs {
+        if {[dict exists $side $true]} {
+            dict set starts $true [dict get $side $true]
+            dict set starts $false [expr {![dict get $side $true]}]
+            dict set ramps $true {}
+            dict set ramps $false {}
+        }
+    }
     set lines [list]
-    foreach pin [list $rail $other $clock] {
-        set start [expr {$pin eq $other ? 1 : 0}]
+    dict for {pin start} $starts {
         lappend lines "alter @v[string tolower $pin]\[pwl\] = \[ [string range [pwl $vdd $start [dict get $ramps $pin]] 4 end-1] \]"
     }
     lappend lines "tran 1p ${end}n 0 5p"
-    set output [dict get $::rails $rail]
-    set opposite [dict get $::rails $other]
     if {$kind eq "setup"} {
         set judged [expr {$edge + 0.9 * $step}]
-        lappend lines "meas tran ${tag}_high find v([string tolower $output]) at=${judged}n" \
-            "meas tran ${tag}_low find v([string tolower $opposite]) at=${judged}n" \
+        lappend lines "meas tran ${tag}_high find v([string tolower $high]) at=${judged}n" \
+            "meas tran ${tag}_low find v([string tolower $low]) at=${judged}n" \
             "echo \"${tag}_high = \$&${tag}_high\"" "echo \"${tag}_low = \$&${tag}_low\""
     } else {
-        lappend lines "meas tran ${tag}_peak max v([string tolower $output]) from=${step}n to=${end}n" \
+        lappend lines "meas tran ${tag}_peak max v([string tolower $high]) from=${step}n to=${end}n" \
             "echo \"${tag}_peak = \$&${tag}_peak\""
     }
     lappend lines "destroy all"
     return $lines
 }
 
+proc case_tag {kind rail side which} {
+    string tolower ${kind}_${rail}_s${side}_$which
+}
+
 # every case of a cell at a corner: the constraint from the Liberty, moved by
-# the margin to each side, simulated in one deck
+# the margin to each side, under each side state, simulated in one deck
 proc cases {corner name} {
     global margin
     set library [library $corner]
     set cell [char::liberty::child $library cell $name]
+    if {$cell eq ""} {
+        error "$name is not in [file join $::libraries sbl_$corner.lib]"
+    }
+    set description [char::cells::describe $name]
+    set pairs [dict get $description pairs]
     set clock [char::liberty::attribute [lindex [char::liberty::children $cell ff] 0] clocked_on]
     set corners [char::corners [file join $::root signoff sbl.limits.toml]]
     set vdd [char::liberty::attribute $library nom_voltage]
     set vcc [dict get $corners $corner vcc]
     if {$vdd != [dict get $corners $corner vdd]} {
-        error "lib/sbl_$corner.lib is at $vdd V, the corner at [dict get $corners $corner vdd] V"
+        error "sbl_$corner.lib is at $vdd V, the corner at [dict get $corners $corner vdd] V"
     }
     set step [first_step $cell]
     set netlist [file join $::root build extracted $name.spice]
@@ -140,21 +183,30 @@ proc cases {corner name} {
             VCC {lappend lines "vvcc vcc 0 $vcc"}
             VGND {lappend lines "vvgnd vgnd 0 0"}
             Y - Y_N {lappend lines "c[string tolower $port] [string tolower $port] 0 2f"}
-            default {lappend lines "v[string tolower $port] [string tolower $port] 0 0"}
+            default {lappend lines "v[string tolower $port] [string tolower $port] 0 pwl(0 0 1000 0)"}
         }
     }
     lappend lines "xcell [string tolower [char::cells::ports $netlist $name]] $name" \
         ".option klu method=gear reltol=1e-3" ".control" "set num_threads=1"
     set expected [dict create]
-    foreach rail {A A_N} {
-        set setup [constraint $cell $rail setup_rising rise_constraint]
-        set hold [constraint $cell $rail hold_falling rise_constraint]
-        foreach kind {setup hold} value [list $setup $hold] {
-            foreach side {safe unsafe} sign {1 -1} {
-                set offset [expr {$value + $sign * $margin * abs($value)}]
-                set tag [string tolower ${kind}_${rail}_$side]
-                lappend lines {*}[case_lines $tag $kind $rail $offset $step $clock $vdd $vcc]
-                dict set expected $tag [list $kind [expr {$side eq "safe"}] $offset]
+    foreach {true false} $pairs {
+        foreach rail [list $true $false] other [list $false $true] {
+            set setup [constraint $cell $rail setup_rising rise_constraint]
+            set hold [constraint $cell $rail hold_falling rise_constraint]
+            set index 0
+            foreach side [dict get $description sides $true] {
+                set high [raised $cell $pairs $rail $side]
+                set low [raised $cell $pairs $other $side]
+                foreach kind {setup hold} value [list $setup $hold] {
+                    foreach which {safe unsafe} sign {1 -1} {
+                        set offset [expr {$value + $sign * $margin * abs($value)}]
+                        set tag [case_tag $kind $rail $index $which]
+                        lappend lines {*}[case_lines $tag $kind $rail $other $side $pairs $offset $step $clock \
+                            $vdd $high $low]
+                        dict set expected $tag [list $kind [expr {$which eq "safe"}] $offset]
+                    }
+                }
+                incr index
             }
         }
     }
@@ -163,13 +215,18 @@ proc cases {corner name} {
 }
 
 # runs every deck at once and gives, for each case, what it should do and
-# what it did
+# what it did; a cell whose deck cannot be written has its error instead
 proc outcomes {} {
     set decks [list]
     set wanted [dict create]
+    set found [dict create]
     foreach corner {tt ss} {
-        foreach name {sbl_buf_x2 sbl_buf_x2_pcb} {
-            lassign [cases $corner $name] text expected vdd vcc
+        foreach name $::cells {
+            if {[catch {cases $corner $name} written]} {
+                dict set found $corner/$name [list error $written]
+                continue
+            }
+            lassign $written text expected vdd vcc
             set folder [file join $::work $corner $name]
             char::write_deck $folder $text
             set figures [list]
@@ -180,7 +237,7 @@ proc outcomes {} {
                     lappend figures ${tag}_peak level
                 }
             }
-            lappend decks [dict create name $corner/$name folder $folder cost 1]
+            lappend decks [dict create name $corner/$name folder $folder cost [dict size $expected]]
             dict set wanted $corner/$name [list $expected $figures $vdd $vcc]
         }
     }
@@ -190,7 +247,6 @@ proc outcomes {} {
     if {[llength [dict get $result failures]] > 0} {
         error [join [dict get $result failures] \n]
     }
-    set found [dict create]
     dict for {deck entry} $wanted {
         lassign $entry expected figures vdd vcc
         set values [char::figures::parse $deck [file join $::work $deck out.txt] $figures]
@@ -211,9 +267,9 @@ test check-1.1 {each data pin has exactly one scalar setup_rising and hold_falli
     set counts [list]
     foreach corner {tt ss} {
         set library [library $corner]
-        foreach name {sbl_buf_x2 sbl_buf_x2_pcb} {
+        foreach name $cells {
             set cell [char::liberty::child $library cell $name]
-            foreach pin {A A_N} {
+            foreach pin [dict get [char::cells::describe $name] pairs] {
                 foreach type {setup_rising hold_falling} {
                     foreach form {rise_constraint fall_constraint} {
                         lappend counts [string is double -strict [constraint $cell $pin $type $form]]
@@ -223,14 +279,14 @@ test check-1.1 {each data pin has exactly one scalar setup_rising and hold_falli
         }
     }
     list [llength $counts] [lsort -unique $counts]
-} -result {32 1}
+} -result {160 1}
 
 test check-1.2 {no data pin is constrained to another edge} -body {
     set types [list]
     foreach corner {tt ss} {
         set library [library $corner]
-        foreach name {sbl_buf_x2 sbl_buf_x2_pcb} {
-            foreach pin {A A_N} {
+        foreach name $cells {
+            foreach pin [dict get [char::cells::describe $name] pairs] {
                 foreach timing [char::liberty::children [char::liberty::child [char::liberty::child $library cell $name] pin $pin] timing] {
                     lappend types [char::liberty::attribute $timing timing_type]
                 }
@@ -254,26 +310,43 @@ proc outcome {deck tag} {
     if {$status} {
         return -code error -errorinfo [dict get $options -errorinfo] $result
     }
-    return [lindex [dict get $result $deck $tag] 1]
+    set cases [dict get $result $deck]
+    if {[dict exists $cases error]} {
+        error [dict get $cases error]
+    }
+    return [lindex [dict get $cases $tag] 1]
 }
 
+# A rail that arrives 30% early must be captured, and held off 30% late,
+# under every side state. 30% to the other side must fail under at least
+# one, the side state that set the figure.
 set percent [expr {round($margin * 100)}]
 foreach corner {tt ss} {
-    foreach name {sbl_buf_x2 sbl_buf_x2_pcb} {
-        foreach rail {A A_N} {
-            foreach kind {setup hold} {
-                foreach side {safe unsafe} {
+    foreach name $cells {
+        set description [char::cells::describe $name]
+        foreach {true false} [dict get $description pairs] {
+            set sides [dict get $description sides $true]
+            foreach rail [list $true $false] {
+                foreach kind {setup hold} {
                     set deck $corner/$name
-                    set tag [string tolower ${kind}_${rail}_$side]
-                    set passes [expr {$side eq "safe"}]
-                    if {$kind eq "setup"} {
-                        set verb [expr {$passes ? "captures" : "does not capture"}]
-                    } else {
-                        set verb [expr {$passes ? "holds" : "does not hold"}]
+                    set verb [expr {$kind eq "setup" ? "captures" : "holds"}]
+                    for {set side 0} {$side < [llength $sides]} {incr side} {
+                        set tag [case_tag $kind $rail $side safe]
+                        set what [expr {[llength $sides] > 1 ? " with [char::cells::side_text [lindex $sides $side]]" : ""}]
+                        test check-2.$deck.$tag "$deck $tag: the rail $percent% to the safe side of its $kind time$what $verb" -body {
+                            outcome $deck $tag
+                        } -result 1
                     }
-                    test check-2.$deck.$tag "$deck $tag: the rail $percent% to the $side side of its $kind time $verb" -body {
-                        outcome $deck $tag
-                    } -result $passes
+                    set tags [list]
+                    for {set side 0} {$side < [llength $sides]} {incr side} {
+                        lappend tags [case_tag $kind $rail $side unsafe]
+                    }
+                    set tag [string tolower ${kind}_${rail}_unsafe]
+                    set verb [expr {$kind eq "setup" ? "capture" : "hold"}]
+                    test check-2.$deck.$tag "$deck $tag: the rail $percent% to the unsafe side of its $kind time does not $verb under some side state" -body {
+                        set passes [lmap tag $tags {outcome $deck $tag}]
+                        expr {0 in $passes}
+                    } -result 1
                 }
             }
         }

@@ -4,6 +4,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root bench energy_post.tcl]
+source [file join $root bench energy_deck.tcl]
 
 proc case {name} {
     return [file join $::here cases $name]
@@ -203,6 +204,38 @@ test post-garbled-raw {post with a garbled raw file fails} -body {
     list $status [string match {*is not a number*} $output]
 } -result {1 1}
 
+# decks written by bench/energy_deck.tcl
+
+test deck-committed {every committed energy deck is what bench/energy_deck.tcl writes now} -body {
+    cascade_deck::stale [energy_deck::files]
+} -result {}
+
+test deck-written-by {each deck says in its first lines which script wrote it} -body {
+    lmap path [dict keys [energy_deck::files]] {
+        set channel [open [file join $root $path] r]
+        set head [join [lrange [split [read $channel] \n] 0 1]]
+        close $channel
+        string match "*written by bench/energy_deck.tcl*" $head
+    }
+} -result {1 1 1}
+
+test deck-windows {every cell has its own source, measured over the 16 cycles of its pattern} -body {
+    set text [dict get [energy_deck::files] bench/energy.sp]
+    lmap {- name from to cycles} [regexp -all -inline -line {^echo "energy window (\w+) .* from (\S+) to (\S+) cycles (\d+)"$} $text] {
+        list $name $from $to $cycles
+    }
+} -result {{own_sbl_buf_x2 6e-09 3.8e-08 16} {own_sbl_buf_x2_pcb 7e-09 3.9e-08 16} {own_sbl_and2_x1 6e-09 3.8e-08 16} {own_sbl_and2_x1_pcb 7e-09 3.9e-08 16} {own_sbl_xor2_x1 6e-09 3.8e-08 16} {own_sbl_xor2_x1_pcb 7e-09 3.9e-08 16}}
+
+test deck-own-pin {the cell under test taps its own source, and its twin's on PC_B} -body {
+    set text [dict get [energy_deck::files] bench/energy_cascade.sp]
+    list [regexp -line {^xcut d_a d_a_n d_b d_b_n y y_n own pcb_in cut_vcc 0 cut_vpwr sbl_and2_x1$} $text] \
+        [regexp -line {^xcut d_a d_a_n y y_n pc_in own cut_vcc 0 cut_vpwr sbl_buf_x2_pcb$} $text]
+} -result {1 1}
+
+test deck-ports {the ports of each cell's energy cascade, which bench/compare.sp places too} -body {
+    regexp -all -line -inline {^\.subckt energy_cascade_sbl_(?:buf|and2)_x\d .*$} [dict get [energy_deck::files] bench/energy_cascade.sp]
+} -result {{.subckt energy_cascade_sbl_buf_x2 a a_n own pc pc_b vcc vpwr cut_vcc cut_vpwr} {.subckt energy_cascade_sbl_and2_x1 a a_n b b_n own pc pc_b vcc vpwr cut_vcc cut_vpwr}}
+
 # closed form
 
 # the closed form against a direct sum of the steady-state waveform
@@ -328,7 +361,7 @@ test cap-swapped-sign {the current negated fails} -body {
     set group [lindex [dict get [calibration_run] groups] 0]
     set failures [energy::calibrate [integrated $group -1] [expected own_pc] 2]
     regexp -all -inline {(?:supplied|returned|resistor) \S+ against} $failures
-} -result {{supplied 1405.29 against} {returned 1795.46 against}}
+} -result {{supplied 1405.3 against} {returned 1795.45 against}}
 
 test cap-swapped-sign-pcb {the current negated fails on own_pcb too} -body {
     set group [lindex [dict get [calibration_run] groups] 1]

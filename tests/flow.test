@@ -25,7 +25,7 @@ proc tree {name} {
         }
         file copy $layout [file join $top build mag]
     }
-    exec tclsh [file join $root block chain.tcl] -gates 4 -lef [file join $top lef] [file join $top build block sbl_chain.v]
+    exec tclsh [file join $root block chain.tcl] -gates 6 -lef [file join $top lef] [file join $top build block sbl_chain.v]
     return $top
 }
 

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root bench sleep_check.tcl]
+source [file join $root bench sleep_deck.tcl]
 
 proc case {name} {
     return [file join $::here cases $name]
@@ -25,6 +25,13 @@ proc figures_of {lines key} {
     return $found
 }
 
+proc char_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc printed {name} {
     return [measure::read_printed [case $name]]
 }
@@ -41,7 +48,7 @@ test post-every-cell {the script prints four figures for every cell} -body {
     set lines [split $output \n]
     list $status [llength [figures_of $lines leakage]] [llength [figures_of $lines standby]] \
         [llength [figures_of $lines vpwr]] [llength [figures_of $lines nwell]] [lindex $lines end]
-} -result {0 7 7 7 7 {greatest leakage: sbl_fill_x8, 13.6 pW}}
+} -result {0 11 11 11 11 {greatest leakage: sbl_fill_x8, 13.6 pW}}
 
 test post-signoff-dir {the script reads run.log in SIGNOFF_DIR without an argument} -body {
     set saved [array get ::env SIGNOFF_DIR]
@@ -177,9 +184,52 @@ test hand-junction-short {a perimeter shorter than the gate edge leaves no sidew
     format %.6g [sleep_check::junction_reverse $kit_pfet 0.1 0.5 1.0 30 1.8]
 } -result [format %.6g [expr {2.17e-5 * 0.1e-12}]]
 
-test hand-pfets {drain and source of every pfet, and no nfet} -body {
+test hand-pfets {drain and source of every pfet with its node, and no nfet} -body {
     sleep_check::pfet_junctions [case sleep_pfets.spice] sky130_fd_pr__pfet_01v8_hvt
-} -result {{0.155 1.31 1.0} {0.28 2.56 1.0} {0.28 2.56 1.0} {0.155 1.31 1.0}}
+} -result {{PC 0.155 1.31 1.0} {Y 0.28 2.56 1.0} {Y_N 0.28 2.56 1.0} {PC 0.155 1.31 1.0}}
+
+test hand-pfet-body {a pfet whose body is not on VPWR fails} -body {
+    sleep_check::pfet_junctions [case sleep_pfet_body.spice] sky130_fd_pr__pfet_01v8_hvt
+} -returnCodes error -match glob -result {*the body of X1 is on PC, not on VPWR}
+
+# the levels of a cell's pins in sleep: VPWR, VGND, the phases and the inputs
+# as the bench drives them, the rails as the run printed them
+test hand-levels {the pins of a two-input cell at their levels in the run} -body {
+    sleep_check::pin_levels sbl_and2_x1 [printed sleep_clean.log] 1.8
+} -result {A 0.0 A_N 0.0 B 0.0 B_N 0.0 Y 0.1 Y_N 0.2 PC 0.0 PC_B 0.0 VGND 0.0 VPWR 1.8}
+
+test hand-levels-missing {a run that printed no level of a rail fails} -body {
+    set values [printed sleep_clean.log]
+    dict unset values sleep_sbl_xor2_x1_y_n_v
+    sleep_check::pin_levels sbl_xor2_x1 $values 1.8
+} -returnCodes error -result {run.log: value sleep_sbl_xor2_x1_y_n_v was not printed}
+
+test hand-levels-garbled {a garbled level of a rail fails} -body {
+    set values [printed sleep_clean.log]
+    dict set values sleep_sbl_buf_x2_y_v 0.1O
+    sleep_check::pin_levels sbl_buf_x2 $values 1.8
+} -returnCodes error -result {run.log: value sleep_sbl_buf_x2_y_v is not a number (0.1O)}
+
+# each junction is reverse biased by VPWR less the level of its node; at
+# -40 C the junctions draw almost nothing but gmin, whose current follows
+# that voltage, so rails at 0.162 V take 2 * 0.162 V * gmin off the figure
+# that rails at 0 V give
+test hand-drains-cold {the pfet drains at the level of their rails at -40 C} -body {
+    set junctions [sleep_check::pfet_junctions [case sleep_pfets.spice] sky130_fd_pr__pfet_01v8_hvt]
+    set low [sleep_check::pfet_reverse $kit_pfet $junctions {PC 0.0 Y 0.162 Y_N 0.162} -40 1.8]
+    set full [sleep_check::pfet_reverse $kit_pfet $junctions {PC 0.0 Y 0.0 Y_N 0.0} -40 1.8]
+    list [format %.4g [expr {$full - $low}]] [format %.4g [expr {2 * 0.162 * 1e-15}]]
+} -result {3.24e-16 3.24e-16}
+
+test hand-drains-one {one junction at its node's level, against the hand formula} -body {
+    set hand [sleep_check::pfet_reverse $kit_pfet {{Y 0.28 2.56 1.0}} {Y 0.4} 125 1.8]
+    set formula [expr {[sleep_check::junction_reverse $kit_pfet 0.28 2.56 1.0 125 1.4] + 1e-15 * 1.4}]
+    expr {abs($hand / $formula - 1) < 1e-12}
+} -result 1
+
+test hand-drains-unknown {a junction on a node whose level the run does not give fails} -body {
+    sleep_check::pfet_reverse $kit_pfet {{net7 0.28 2.56 1.0}} {Y 0.4} 27 1.8
+} -returnCodes error -result {a pfet junction is on net7, whose level the run does not give}
 
 test hand-pfet-bare {a pfet without diffusion geometry fails} -body {
     sleep_check::pfet_junctions [case sleep_pfet_bare.spice] sky130_fd_pr__pfet_01v8_hvt
@@ -188,6 +238,18 @@ test hand-pfet-bare {a pfet without diffusion geometry fails} -body {
 test hand-no-pfet {a netlist without the pfet fails} -body {
     sleep_check::pfet_junctions [case sleep_pfet_bare.spice] sky130_fd_pr__pfet_01v8
 } -returnCodes error -match glob -result {*no sky130_fd_pr__pfet_01v8}
+
+# the cell alone starts its operating point from the rails of the bench,
+# since the boost pair has two sleep states
+test single-deck {the deck of a two-input cell alone, its inputs on VGND and its rails started at the run's levels} -body {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /kit
+    set lines [sleep_check::single_deck sbl_and2_x1 ss {temp -40.0 vdd 1.62 vcc 0.5} cell.spice {area 1.0 perimeter 4.0} \
+        [sleep_check::pin_levels sbl_and2_x1 [printed sleep_clean.log] 1.62]]
+    unset ::env(PDK_ROOT)
+    array set ::env $saved
+    list [lsearch -inline $lines xcell*] [lsearch -inline $lines .nodeset*] [lsearch -inline $lines .lib*]
+} -result {{xcell 0 0 0 0 y y_n pc pcb vcc 0 vpwr sbl_and2_x1} {.nodeset v(y)=0.1 v(y_n)=0.2} {.lib "/kit/sky130A/libs.tech/combined/sky130.lib.spice" ss}}
 
 # comparisons
 
@@ -245,7 +307,29 @@ test well-deck {the deck's n-well diodes match every layout} -body {
         }
     }
     list [dict size $diodes] $wrong
-} -result {14 {}}
+} -result {22 {}}
+
+# the deck written by bench/sleep_deck.tcl
+
+test deck-committed {the committed deck is what bench/sleep_deck.tcl writes now} -body {
+    cascade_deck::stale [sleep_deck::files]
+} -result {}
+
+test deck-written-by {the deck says in its first lines which script wrote it} -body {
+    lindex [split [char_text [file join $root bench sleep.sp]] \n] 1
+} -result {* written by bench/sleep_deck.tcl from bench/cascade_cells.tcl and the n-well of each cell's layout}
+
+test deck-inputs {every input of a two-input cell on VGND, its rails open on nodes of their own} -body {
+    lindex [sleep_deck::cell_lines sleep sbl_xor2_x1 {area 1 perimeter 4}] 5
+} -result "xsleep_sbl_xor2_x1 0 0 0 0 sleep_sbl_xor2_x1_y sleep_sbl_xor2_x1_y_n sleep_sbl_xor2_x1_pc\n+ sleep_sbl_xor2_x1_pcb sleep_sbl_xor2_x1_vcc 0 sleep_sbl_xor2_x1_vpwr sbl_xor2_x1"
+
+test deck-no-layout {a cell without a layout fails the deck} -body {
+    set saved $cascade_cells::physical
+    lappend cascade_cells::physical sbl_fill_x16
+    set status [catch {sleep_deck::deck} message]
+    set cascade_cells::physical $saved
+    list $status [string match {*sbl_fill_x16.mag not found} $message]
+} -result {1 1}
 
 # run conditions
 

@@ -120,7 +120,7 @@ proc unsupported {model lib {cell sbl_buf_x2}} {
     set count 0
     set edges {rising_edge posedge clear negedge setup_rising posedge hold_falling negedge}
     foreach line [split [text_of $model] \n] {
-        if {[regexp {^\s*\((posedge|negedge) (\w+) => \((\w+) [+-]: \w+\)\) = ([^;]+); // (.*)$} $line -> edge related output value claim]} {
+        if {[regexp {^\s*\((posedge|negedge) (\w+) => \((\w+) [+-]: [^=]+\)\) = ([^;]+); // (.*)$} $line -> edge related output value claim]} {
             incr count
             if {$value != [claimed $library $cell $output $claim]} {
                 lappend misses "$line: $value is not $claim"
@@ -146,6 +146,43 @@ proc unsupported {model lib {cell sbl_buf_x2}} {
         }
     }
     list $count $misses
+}
+
+# the case's data set as a two-input gate: B and B_N copy A and A_N, with
+# constraints of their own, and the ff captures function
+proc lib_gate {name cell function} {
+    set channel [open [case char_small.dict] r]
+    set library [read $channel]
+    close $channel
+    dict set library name specify_gate
+    dict set library by tests/specify.test
+    set gate [lindex [dict get $library cells] 0]
+    dict set gate name $cell
+    dict set gate storage attributes next_state $function
+    set pins [list]
+    set offset 0.01
+    foreach pin [dict get $gate pins] {
+        lappend pins $pin
+        if {[dict get $pin name] in {A A_N}} {
+            set copy $pin
+            dict set copy name [string map {A B} [dict get $pin name]]
+            dict set copy timing [lmap timing [dict get $pin timing] {
+                dict replace $timing tables [dict map {form rows} [dict get $timing tables] {
+                    list [list [format %.5g [expr {[lindex $rows 0 0] + $offset}]]]
+                }]
+            }]
+            lappend pins $copy
+            set offset [expr {$offset + 0.01}]
+        }
+    }
+    dict set gate pins [lsort -command pin_order $pins]
+    dict set library cells [list $gate]
+    write_work $name [char::liberty::text $library]
+}
+
+proc pin_order {first second} {
+    set order {A A_N B B_N PC PC_B Y Y_N}
+    expr {[lsearch $order [dict get $first name]] - [lsearch $order [dict get $second name]]}
 }
 
 set models [file join $root verilog]
@@ -273,16 +310,61 @@ test specify-3.2 {the written model compiles in Icarus Verilog} -body {
     exec iverilog -g2012 -o [file join $work buf.vvp] [file join $out sbl_buf_x2.v] 2>@1
 } -result {}
 
+test specify-5.1 {a gate's paths take its next_state as their data, and each of its rails has setup and hold} -body {
+    set lib [lib_gate and2.lib sbl_and2_x1 {A & B}]
+    set status [run_specify -lib $lib -models $models -out $out sbl_and2_x1]
+    set lines [split [text_of [file join $out sbl_and2_x1.v]] \n]
+    list [lindex $status 0] [lsearch -all -inline -regexp $lines {=>}] [llength [lsearch -all -regexp $lines {\$(setup|hold)}]] \
+        [unsupported [file join $out sbl_and2_x1.v] $lib sbl_and2_x1]
+} -result {0 {{        (posedge PC => (Y +: A & B)) = 0.30055; // cell_rise[1,1] of PC rising_edge} {        (negedge PC => (Y +: A & B)) = 0.078811; // cell_fall[1,1] of PC clear} {        (posedge PC => (Y_N -: A & B)) = 0.30172; // cell_rise[1,1] of PC rising_edge} {        (negedge PC => (Y_N -: A & B)) = 0.079533; // cell_fall[1,1] of PC clear}} 8 {12 {}}}
+
+test specify-5.2 {the setup of a second pair is the greatest of its own tables} -body {
+    set lib [lib_gate xor2.lib sbl_xor2_x1 {A ^ B}]
+    run_specify -lib $lib -models $models -out $out sbl_xor2_x1
+    lsearch -all -inline -regexp [split [text_of [file join $out sbl_xor2_x1.v]] \n] {\$setup\(B}
+} -result {{        $setup(B, posedge PC, 0.19601); // greatest of PC setup_rising} {        $setup(B_N, posedge PC, 0.20601); // greatest of PC setup_rising}}
+
+test specify-5.3 {a function with operators of both kinds is bracketed as Verilog binds them} -body {
+    set lib [lib_gate mixed.lib sbl_and2_x1 {A ^ B & A}]
+    run_specify -lib $lib -models $models -out $out sbl_and2_x1
+    lindex [lsearch -all -inline -regexp [split [text_of [file join $out sbl_and2_x1.v]] \n] {=>}] 0
+} -result {        (posedge PC => (Y +: (A ^ B) & A)) = 0.30055; // cell_rise[1,1] of PC rising_edge}
+
+test specify-5.4 {a next_state that is no function fails} -body {
+    set lib [lib_gate garbled.lib sbl_and2_x1 {A ? B}]
+    run_specify -lib $lib -models $models -out [file join $work garbled] sbl_and2_x1
+} -result {1 {sbl_and2_x1: next_state: function 'A ? B': unexpected '?'}}
+
+test specify-5.5 {the check catches a path whose delay is another table's entry} -body {
+    set lib [lib_gate and2.lib sbl_and2_x1 {A & B}]
+    run_specify -lib $lib -models $models -out $out sbl_and2_x1
+    set changed [write_work changed/sbl_and2_x1.v [string map {"= 0.079533;" "= 0.078811;"} \
+        [text_of [file join $out sbl_and2_x1.v]]]]
+    lindex [unsupported $changed $lib sbl_and2_x1] 1
+} -result {{        (negedge PC => (Y_N -: A & B)) = 0.078811; // cell_fall[1,1] of PC clear: 0.078811 is not cell_fall[1,1] of PC clear}}
+
+foreach name {sbl_and2_x1 sbl_and2_x1_pcb sbl_xor2_x1 sbl_xor2_x1_pcb} {
+    test specify-5.6.$name "$name: the written model compiles in Icarus Verilog" -body {
+        set function [expr {[string match sbl_and2* $name] ? "A & B" : "A ^ B"}]
+        set lib [lib_gate compile_$name.lib $name $function]
+        if {[string match *_pcb $name]} {
+            set lib [write_work compile_$name.lib [string map {"\"PC\"" "\"PC_B\"" "\"!PC\"" "\"!PC_B\""} [text_of $lib]]]
+        }
+        run_specify -lib $lib -models $models -out $out $name
+        exec iverilog -g2012 -o [file join $work $name.vvp] [file join $out $name.v] 2>@1
+    } -result {}
+}
+
 # the committed models against the committed tt Liberty
 
-foreach name {sbl_buf_x2 sbl_buf_x2_pcb} {
+foreach {name count} {sbl_buf_x2 8 sbl_buf_x2_pcb 8 sbl_and2_x1 12 sbl_and2_x1_pcb 12 sbl_xor2_x1 12 sbl_xor2_x1_pcb 12} {
     test specify-4.1.$name "$name: the first line names the script and lib/sbl_tt.lib" -body {
         lindex [split [text_of [file join $root verilog $name.v]] \n] 0
     } -result {// specify block written by char/specify.tcl from lib/sbl_tt.lib}
 
     test specify-4.2.$name "$name: each delay and limit is the lib/sbl_tt.lib entry it names" -body {
         unsupported [file join $root verilog $name.v] [file join $root lib sbl_tt.lib] $name
-    } -result {8 {}}
+    } -result [list $count {}]
 
     test specify-4.3.$name "$name: the committed model is what the writer gives" -body {
         run_specify -lib [file join $root lib sbl_tt.lib] -models $models -out [file join $work again] $name
