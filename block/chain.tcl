@@ -34,6 +34,7 @@ namespace eval chain {
     variable wiring {
         sbl_and2_x1 {A prev B prev}
         sbl_xor2_x1 {A prev B port}
+        sbl_cmp4_x1 {A0 port A1 port A2 port A3 port B0 port B1 port B2 port B3 prev}
     }
 }
 

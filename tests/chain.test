@@ -46,6 +46,11 @@ test chain-1.4 {each logic function joins the chain on both phases, its inputs w
         [regexp -inline -line {^module .*$} $text]
 } -result {{} {{    sbl_and2_x1 stage2 (.A(rail[2]), .A_N(rail_n[2]), .B(rail[2]), .B_N(rail_n[2]), .Y(rail[3]), .Y_N(rail_n[3]))} {    sbl_and2_x1_pcb stage3 (.A(rail[3]), .A_N(rail_n[3]), .B(rail[3]), .B_N(rail_n[3]), .Y(rail[4]), .Y_N(rail_n[4]))} {    sbl_xor2_x1 stage4 (.A(rail[4]), .A_N(rail_n[4]), .B(b_stage4), .B_N(b_stage4_n), .Y(rail[5]), .Y_N(rail_n[5]))} {    sbl_xor2_x1_pcb stage5 (.A(rail[5]), .A_N(rail_n[5]), .B(b_stage5), .B_N(b_stage5_n), .Y(rail[6]), .Y_N(rail_n[6]))}} {{module sbl_chain (in, in_n, b_stage4, b_stage4_n, b_stage5, b_stage5_n, out, out_n);}}}
 
+test chain-1.5 {the comparator takes the previous rails on B3 and block inputs elsewhere} -body {
+    set text [chain::netlist 8 {sbl_buf_x2 sbl_buf_x2_pcb sbl_cmp4_x1 sbl_cmp4_x1_pcb}]
+    regexp -inline -line {^    sbl_cmp4_x1 stage\d .*$} $text
+} -result {{    sbl_cmp4_x1 stage4 (.A0(a0_stage4), .A0_N(a0_stage4_n), .A1(a1_stage4), .A1_N(a1_stage4_n), .A2(a2_stage4), .A2_N(a2_stage4_n), .A3(a3_stage4), .A3_N(a3_stage4_n), .B0(b0_stage4), .B0_N(b0_stage4_n), .B1(b1_stage4), .B1_N(b1_stage4_n), .B2(b2_stage4), .B2_N(b2_stage4_n), .B3(rail[4]), .B3_N(rail_n[4]), .Y(rail[5]), .Y_N(rail_n[5]));}}
+
 test chain-2.8 {a logic function without its twin fails} -body {
     chain::netlist 8 {sbl_buf_x2 sbl_buf_x2_pcb sbl_and2_x1}
 } -returnCodes error -result {sbl_and2_x1 and sbl_and2_x1_pcb must both be row cells, or neither}
