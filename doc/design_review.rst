@@ -143,3 +143,19 @@ After the template, the buffer pair, the routed test chain and the Liberty model
      - medium
      - The twin generator exchanges every connection to the two tracks. The gating track of sbl_in_x1 is declared in Liberty with its capacitance and counted on its own phase in the balance check.
      - Not built yet: the twin generator's test on a cell that taps both tracks and the LVS of sbl_in_x1_pcb (library:review:R17).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 26 24
+
+   * - ID
+     - Failing case
+     - Answer in the library
+     - Test or run
+   * - L1
+     - The Liberty model page called the clear arcs a cascade's fall. A rail fed by a gate falls later, because the next value arrives one rising_edge delay after the phase falls.
+     - doc/liberty_model.rst states the clear arcs' stimulus.
+     - None.

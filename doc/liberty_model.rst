@@ -1,7 +1,7 @@
 Liberty model of an SBL gate
 ============================
 
-Every SBL cell is described in Liberty as a flip-flop that captures on the rising edge of the cell's phase and is cleared while the phase is low. Clear and preset are both active on the low phase and both state variables then read low, so both output rails are 0 (the spacer) while the phase is low and carry the captured value while it is high. signoff drives the cell with the configuration's own input sequence, in which the inputs return to the spacer as the phase rises and the next value arrives as the phase falls, as they do in a power-clock cascade.
+Every SBL cell is described in Liberty as a flip-flop that captures on the rising edge of the cell's phase and is cleared while the phase is low. Clear and preset are both active on the low phase and both state variables then read low, so both output rails are 0 (the spacer) while the phase is low and carry the captured value while it is high. signoff drives the cell with the configuration's own input sequence, in which the inputs return to the spacer as the phase rises and the next value arrives as the phase falls.
 
 The model was settled on sbl_buf_x2 and its twin sbl_buf_x2_pcb, first on the schematic netlists and then on the netlists from ``signoff extract``, at tt and ss (design review, R1). A latch that is transparent while the phase is high was tried first and was dropped, because it does not describe the cascade. Both candidates and their results are listed under Candidates. Every run named on this page was made on 2026-12-20.
 
@@ -477,7 +477,7 @@ Cascade
 Gates on PC feed gates on PC_B and the reverse. The inputs of a gate on PC come from gates on PC_B, so they are valid while PC is low and return to the spacer as PC rises. The model describes this as follows.
 
 * The value of A when PC rises is stored, and Y and Y_N show it while PC is high. This is next_state and the rising_edge arcs.
-* Both rails return to 0 as PC falls. This is the clear arcs. The table gives the slower of the two ways a rail falls, to 0 when the next value is the other one and to VCC when it is the same one.
+* Both rails return to 0 as PC falls. This is the clear arcs. They are taken with the next value arriving as PC falls (see What the model leaves out). The table gives the slower of the two ways a rail falls, to 0 when the next value is the other one and to VCC when it is the same one.
 * A rail must leave the spacer at least the setup time before PC crosses 50%. The setup is measured with the rail returning to the spacer exactly at that crossing, as the driving gate's clear arc does in a cascade.
 * The next value from the driving gate must not arrive before PC has fallen, because a gate whose phase is high follows a valid input (it is transparent). This is the hold_falling arc. With PC and PC_B as clocks 180 degrees apart, OpenSTA checks it against the falling edge of the capturing gate's phase, which coincides with the launching edge.
 
@@ -489,7 +489,8 @@ What the model leaves out
 -------------------------
 
 * A valid input that changes while the phase is high. Under held full-swing inputs the gate follows its inputs while its phase is high, with its high rail at 0.82 of the peak at tt and 0.94 at ss and a standing PC current of 62 uA at tt and 16 uA at ss (schematic, ``ngspice -b explore_tt.cir`` and ``explore_ss.cir`` in build/scratch_model/sim). A cascade never does this, and hold_falling keeps the next value out until the phase has fallen, but the ff does not show it.
-* The rail that a falling phase leaves behind when the inputs are still at the spacer. It stays at 0.84 V at tt and 1.04 V at ss (the same runs), above the highest 0. The sequence brings the next value in as the phase falls, as a cascade does, so signoff never judges that state.
+* The rail that a falling phase leaves behind when the inputs are still at the spacer. It stays at 0.84 V at tt and 1.04 V at ss (the same runs), above the highest 0. The sequence brings the next value in as the phase falls, so signoff never judges that state.
+* The arrival of the next value. The clear arcs are taken with the next value arriving as the phase falls. In a cascade the driving gate brings it one rising_edge delay later, so a rail fed by a gate falls later, and more slowly, than cell_fall and fall_transition give.
 * The shape of the phase. signoff and the characteriser drive PC with a straight ramp, while the cascade's PC is a sine, whose 20 to 80% slew at 500 MHz is 0.41 ns.
 * The energy drawn from the phase. The library's internal_power is the energy of the supplies VPWR and VCC, as signoff defines it (see Energy). The energy supplied and returned per cycle by PC comes from the cascade and energy benches.
 * Whether a load meets max_capacitance. signoff does not simulate max_capacitance, which comes from the cascade bench (see Maximum capacitance).
