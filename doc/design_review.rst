@@ -93,13 +93,13 @@ Second review
      - Answer in the library
      - Test or run, and status
    * - 1
-     - sbl_in_x1 has only a static inverter before an SBL gate, so D or its complement stays at VPWR while the cell's phase is high. The gate is then transparent, its high rail stops well short of the 0.90 limit, and a D that changes just after the edge passes to the output.
+     - sbl_in_x1 has only a static inverter before an SBL gate, so D or its complement stays at VPWR while the cell's phase is high. The gate is then transparent, its high rail stops short of the 0.90 limit, and a D that changes just after the edge passes to the output.
      - sbl_in_x1 must present inputs that return to the spacer while its own phase is high, for example by gating D and its complement with the opposite power-clock, so that both internal rails are low then.
-     - Not built yet. The cell's bench must hold D static and change D just after the phase rises, and both must meet the swing row and hold the sampled value.
+     - The case holds. The extracted sbl_buf_x2 on PC, its inputs driven to 0 V and VPWR and held while PC is high, with the cascade bench's fanouts and 2 fF, reached 0.802 of the peak at tt and 0.895 at ss, and a D that changed 0.2 ns after PC rose reached the output at both corners (build/scratch_review/case1_tt.sp and case1_ss.sp, 2026-12-21). Not built yet: sbl_in_x1, whose bench must hold D static and change D just after the phase rises, meeting the swing row and holding the sampled value in both.
    * - 2
      - The PC and PC_B balance check adds only the power-clock wiring and the phase pins' capacitance, while each rising phase also charges the high rail of every gate on it, with its wire and fanout. Equal pin sums can hide a 30% difference in the load the sources see.
      - Each phase's sum must add, for every gate on that phase, the extracted wire and fanout capacitance of its high rail, taken as the mean of Y and Y_N, and count the cell's own track wiring once.
-     - Not built yet: the balance check on the routed block.
+     - The case holds. In the cascade bench's set-up at tt, the own PC source of an extracted sbl_buf_x2 supplied 17.0 fC a cycle, and 28.5 fC with 10 fF more on each rail, while the cell's PC pin capacitance in lib/sbl_tt.lib is 4.9 fF, or 8.7 fC at the peak (build/scratch_review/case2_tt.sp, 2026-12-21). The same run supplied 23.58 fJ a cycle with no extra load, the energy bench's figure for the cell. Not built yet: the balance check on the routed block.
    * - 3
      - The sleep header first specified, a pfet_01v8_hvt with its gate at VPWR asleep, cannot turn on when awake, because its gate can go no lower than 0 V and a source-gate voltage of 0.5 V is well below its threshold.
      - The schematic cascade at tt through that header, gate at 0 V, lets the VCC pin sag below 0 V and gives wrong values in three of four runs. The header is now an nfet_01v8 of W = 0.42 um and L = 0.15 um, gate at VPWR awake and VGND asleep, which keeps every swing within 0.003 of the directly fed figure at tt and ss. Sleep leakage is measured through it.
@@ -107,7 +107,7 @@ Second review
    * - 4
      - Signs are sampled half a cycle after the magnitudes, so inputs that change after the rise of PC mix two frames, and no input window is stated.
      - Every input of a frame must be stable from before PC rises until after the next PC_B rise. The block's gate-level test changes its inputs just outside that window.
-     - Not built yet: the block and its gate-level test.
+     - The case holds by the stage table, which samples the magnitudes in stage 1 on PC and the signs in stage 2 on PC_B. Nothing was simulated, since sbl_in_x1 and the block are not built. Not built yet: the block and its gate-level test.
 
 Next-phase review
 -----------------
